@@ -7,8 +7,10 @@ YOSYS    ?= yosys
 SIGNOFF  ?= signoff
 BUILD    := build
 JOBS     ?= 8
+CROSSING_JOBS ?= 2
+SWEEP_JOBS    ?= 2
 
-.PHONY: all logic convert code-map pytest signoff test clean
+.PHONY: all logic convert code-map crossings sweep-mismatch layout pytest signoff test clean
 
 all: logic
 
@@ -35,6 +37,31 @@ convert: logic
 
 code-map: logic
 	$(PYTHON) -m tabard.sweep --map --jobs $(JOBS)
+
+# ---------------------------------------------------------------------------
+# Outside CI
+# ---------------------------------------------------------------------------
+
+# crossing corners, build/crossings/crossings.md
+crossings: logic
+	SIGNOFF=$(SIGNOFF) $(PYTHON) -m tabard.crossings corners --jobs $(CROSSING_JOBS)
+
+# sweep at tt, mismatch seeds 1 to 4
+sweep-mismatch: logic
+	SIGNOFF=$(SIGNOFF) $(PYTHON) -m tabard.crossings mismatch --jobs $(SWEEP_JOBS)
+
+# ---------------------------------------------------------------------------
+# Layout
+# ---------------------------------------------------------------------------
+
+# drawn core, build/layout/dac.gds and sar_core.gds
+layout:
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
+	mkdir -p $(BUILD)/layout
+	rm -f $(BUILD)/layout/*.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+		layout/sar_core.tcl < /dev/null > $(BUILD)/layout/magic.log 2>&1
+	test -s $(BUILD)/layout/dac.gds && test -s $(BUILD)/layout/sar_core.gds
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off

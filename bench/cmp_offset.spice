@@ -1,5 +1,6 @@
 cmp_offset    comparator offset against input common mode
 .include ../ip/sar_core.spice
+.include ../ip/bias.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * ---------------------------------------------------------------------------
@@ -65,8 +66,15 @@ vain  ain_source 0 {ain_level}
 xrain ain_source ain sky130_fd_pr__res_generic_po w=5 l=5
 xcain ain vss sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
 
+* comparator bias from the beta multiplier, its ibias output loaded by the op-amp's diode
+ven en_in 0 {vdd}
+xbuffer_en en_in vss vss vdda vdda en sky130_fd_sc_hd__buf_2
+xbias      vdda vss en ibias nbias bias
+xdiode     ibias ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+cwire_nbias nbias vss 30f   $ estimated wire load
+
 * device under test
-xdut  vdda vss ain d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 cmp_clk cmp vdac sar_core
+xdut  vdda vss nbias ain d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 cmp_clk cmp vdac sar_core
 xload cmp vss vss vdda vdda cmp_b sky130_fd_sc_hd__inv_2
 
 .control
@@ -98,7 +106,7 @@ foreach code 393 171 284 512 626 768
     let ain_level = $level + middle
     alterparam ain_level = $&ain_level
     reset
-    tran 0.1n 60n 0 0.1n
+    tran 0.1n 90n 0 0.1n
     let decision = v(cmp)[length(v(cmp)) - 1]
     if decision > 0.9
       set high = "$&middle"

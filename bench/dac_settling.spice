@@ -1,5 +1,6 @@
 dac_settling    ladder settling at the major carries, 8 MHz
 .include ../ip/sar_core.spice
+.include ../ip/bias.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * ---------------------------------------------------------------------------
@@ -17,7 +18,8 @@ vground vss 0 0
 
 * Rising clk edges e1 to e16 every 125 ns from 100 ns. Codes: 0, 512 at e1,
 * 256 at e2, 512 at e3, 768 at e4, 512 at e8, 256 at e12. The last three are
-* held four cycles and give the static levels.
+* held four cycles and give the static levels. The comparator strobes later
+* than the falling clk edge by its own delay, and vdac counts there.
 .param period=125n edge=0.2n
 .param e1=100n e2=225n e3=350n e4=475n e8=975n e12=1475n
 
@@ -64,41 +66,67 @@ xrtop    vdda ain vss sky130_fd_pr__res_high_po w=0.69 l=40
 xrbottom ain  vss vss sky130_fd_pr__res_high_po w=0.69 l=40
 xcain    ain  vss sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
 
+* comparator bias from the beta multiplier, its ibias output loaded by the op-amp's diode
+ven en_in 0 {vdd}
+xbuffer_en en_in vss vss vdda vdda en sky130_fd_sc_hd__buf_2
+xbias      vdda vss en ibias nbias bias
+xdiode     ibias ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+cwire_nbias nbias vss 30f   $ estimated wire load
+
 * device under test
-xdut  vdda vss ain d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 cmp_clk cmp vdac sar_core
+xdut  vdda vss nbias ain d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 cmp_clk cmp vdac sar_core
 xload cmp vss vss vdda vdda cmp_b sky130_fd_sc_hd__inv_2
 
 .control
-save vdac vdda
-tran 0.25n 1920n 0 0.1n
+save vdac vdda xdut.xcomparator.strobe
+tran 0.25n 1980n 0 0.1n
+
+* the comparator's own strobes: rise 2, 3 and 5 end the step windows, 8, 12
+* and 16 end the holds
+let vhalf = 0.5 * v(vdda)[0]
+meas tran strobe_2 when v(xdut.xcomparator.strobe) = $&vhalf rise = 2
+meas tran strobe_3 when v(xdut.xcomparator.strobe) = $&vhalf rise = 3
+meas tran strobe_5 when v(xdut.xcomparator.strobe) = $&vhalf rise = 5
+meas tran strobe_8 when v(xdut.xcomparator.strobe) = $&vhalf rise = 8
+meas tran strobe_12 when v(xdut.xcomparator.strobe) = $&vhalf rise = 12
+meas tran strobe_16 when v(xdut.xcomparator.strobe) = $&vhalf rise = 16
+let strobe_delay_ns = (strobe_2 - 162.5e-9) * 1e9
+echo "strobe_delay_ns = $&strobe_delay_ns"
+set strobe_2 = "$&strobe_2"
+set strobe_3 = "$&strobe_3"
+set strobe_5 = "$&strobe_5"
+set strobe_8 = "$&strobe_8"
+set strobe_12 = "$&strobe_12"
+set strobe_16 = "$&strobe_16"
 linearize v(vdac) v(vdda)
 
 * static levels at the strobe that ends each hold
 let dt = 0.25e-9
-let k_768 = floor(912.5e-9 / dt + 0.5)
-let k_512 = floor(1412.5e-9 / dt + 0.5)
-let k_256 = floor(1912.5e-9 / dt + 0.5)
+let k_768 = floor($strobe_8 / dt + 0.5)
+let k_512 = floor($strobe_12 / dt + 0.5)
+let k_256 = floor($strobe_16 / dt + 0.5)
 let static_768 = v(vdac)[k_768]
 let static_512 = v(vdac)[k_512]
 let static_256 = v(vdac)[k_256]
 let vdda_static = v(vdda)[k_512]
 
-* step windows, from the rising edge to the next strobe
+* step windows, from the rising edge to the strobe that follows
 echo "" > settling.txt
-compose starts values 100e-9 225e-9 475e-9
-compose froms  values 0 512 512
-compose tos    values 512 256 768
-compose levels values $&static_512 $&static_256 $&static_768
+compose starts  values 100e-9 225e-9 475e-9
+compose strobes values $strobe_2 $strobe_3 $strobe_5
+compose froms   values 0 512 512
+compose tos     values 512 256 768
+compose levels  values $&static_512 $&static_256 $&static_768
 let n = 0
 while n < 3
   let t_step = starts[n]
-  let t_strobe = t_step + 62.5e-9
+  let t_strobe = strobes[n]
   let code_from = froms[n]
   let code_to = tos[n]
   let level = levels[n]
   echo "step $&code_from $&code_to $&t_step $&t_strobe $&level $&vdda_static" >> settling.txt
   let k = floor(t_step / dt + 0.5)
-  let k_end = floor(t_strobe / dt + 0.5)
+  let k_end = ceil(t_strobe / dt)
   while k <= k_end
     let t_sample = time[k]
     let v_sample = v(vdac)[k]

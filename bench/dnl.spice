@@ -1,5 +1,6 @@
 dnl    static codes of the R-2R ladder
 .include ../ip/sar_core.spice
+.include ../ip/bias.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * ---------------------------------------------------------------------------
@@ -43,8 +44,15 @@ xrtop vdda ain vss sky130_fd_pr__res_high_po w=0.69 l=40
 xrbottom ain vss vss sky130_fd_pr__res_high_po w=0.69 l=40
 cain ain vss 1.5p
 
+* comparator bias from the beta multiplier, its ibias output loaded by the op-amp's diode
+ven en_in 0 {vdd}
+xbuffer_en en_in vss vss vdda vdda en sky130_fd_sc_hd__buf_2
+xbias      vdda vss en ibias nbias bias
+xdiode     ibias ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+cwire_nbias nbias vss 30f   $ estimated wire load
+
 * device under test
-xdut vdda vss ain d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 cmp_clk cmp vdac sar_core
+xdut vdda vss nbias ain d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 cmp_clk cmp vdac sar_core
 xload cmp vss vss vdda vdda cmp_b sky130_fd_sc_hd__inv_2
 
 .control

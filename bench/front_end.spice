@@ -25,10 +25,10 @@ Xbuf_d   0      0 0 vbench vbench dzero   sky130_fd_sc_hd__buf_2
 Xbridge vdda vss en vtop bp bn          bridge
 Xgain   vtop vss bp bn sum_n sum_p ain  gain_network
 Xopamp  vdda vss ibias sum_p sum_n ain  opamp
-Xbias   vdda vss en ibias               bias
+Xbias   vdda vss en ibias nbias         bias
 
 * next stage
-Xcore   vdda vss ain dzero dzero dzero dzero dzero dzero dzero dzero dzero dzero
+Xcore   vdda vss nbias ain dzero dzero dzero dzero dzero dzero dzero dzero dzero dzero
 +       cmp_clk cmp vdac sar_core
 Xload   cmp 0 0 vbench vbench cmp_b sky130_fd_sc_hd__inv_2
 

@@ -28,20 +28,21 @@ Xbuf_d   low_in vss vss vddd vddd dzero   sky130_fd_sc_hd__buf_2
 Xbridge vdda vss en vtop bp bn                 bridge
 Xgain   vtop vss bp bn sum_n sum_p ain         gain_network
 Xopamp  vdda vss ibias sum_p sum_n amp_out     opamp
-Xbias   vdda vss en ibias                      bias
+Xbias   vdda vss en ibias nbias                bias
 
 * loop break, Tian's probe
 Vprobe  amp_out ain     dc 0 ac 1
 Iprobe  0       amp_out dc 0 ac 0
 
 * next stage
-Xcore   vdda vss ain dzero dzero dzero dzero dzero dzero dzero dzero dzero dzero
+Xcore   vdda vss nbias ain dzero dzero dzero dzero dzero dzero dzero dzero dzero dzero
 +       cmp_clk cmp vdac sar_core
 Xload   cmp vss vss vddd vddd cmp_b sky130_fd_sc_hd__inv_2
 
 * wire loads
 cwire_ain   ain   vss 80f   $ estimated wire load, op-amp to comparator
 cwire_ibias ibias vss 30f   $ estimated wire load
+cwire_nbias nbias vss 30f   $ estimated wire load
 cwire_vtop  vtop  vss 40f   $ estimated wire load
 
 .control

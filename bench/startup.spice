@@ -37,11 +37,12 @@ Xbuf_ramp   en_ramp_in vss_ramp vss_ramp vddd_ramp vddd_ramp en_ramp sky130_fd_s
 Xbridge_ramp vdda_ramp  vss_ramp en_ramp vtop_ramp bp_ramp bn_ramp                  bridge
 Xgain_ramp   vtop_ramp  vss_ramp bp_ramp bn_ramp sum_n_ramp sum_p_ramp ain_ramp      gain_network
 Xopamp_ramp  vdda_ramp  vss_ramp ibias_ramp sum_p_ramp sum_n_ramp ain_ramp           opamp
-Xbias_ramp   vbias_ramp vss_ramp en_ramp ibias_ramp                                  bias
+Xbias_ramp   vbias_ramp vss_ramp en_ramp ibias_ramp nbias_ramp                       bias
 
 * wire loads
 cwire_ain_ramp   ain_ramp   vss_ramp 80f   $ estimated wire load
 cwire_ibias_ramp ibias_ramp vss_ramp 30f   $ estimated wire load
+cwire_nbias_ramp nbias_ramp vss_ramp 30f   $ estimated wire load
 cwire_vtop_ramp  vtop_ramp  vss_ramp 40f   $ estimated wire load
 
 * ---------------------------------------------------------------------------
@@ -68,10 +69,10 @@ Xbuf_d      low_step_in vss_step vss_step vddd_step vddd_step dzero_step   sky13
 Xbridge_step vdda_step  vss_step en_step vtop_step bp_step bn_step                  bridge
 Xgain_step   vtop_step  vss_step bp_step bn_step sum_n_step sum_p_step ain_step      gain_network
 Xopamp_step  vdda_step  vss_step ibias_step sum_p_step sum_n_step ain_step           opamp
-Xbias_step   vbias_step vss_step en_step ibias_step                                  bias
+Xbias_step   vbias_step vss_step en_step ibias_step nbias_step                       bias
 
 * next stage
-Xcore_step   vdda_step vss_step ain_step dzero_step dzero_step dzero_step dzero_step dzero_step
+Xcore_step   vdda_step vss_step nbias_step ain_step dzero_step dzero_step dzero_step dzero_step dzero_step
 +            dzero_step dzero_step dzero_step dzero_step dzero_step cmp_clk_step cmp_step vdac_step
 +            sar_core
 Xload_step   cmp_step vss_step vss_step vddd_step vddd_step cmp_b_step sky130_fd_sc_hd__inv_2
@@ -79,6 +80,7 @@ Xload_step   cmp_step vss_step vss_step vddd_step vddd_step cmp_b_step sky130_fd
 * wire loads
 cwire_ain_step   ain_step   vss_step 80f   $ estimated wire load
 cwire_ibias_step ibias_step vss_step 30f   $ estimated wire load
+cwire_nbias_step nbias_step vss_step 30f   $ estimated wire load
 cwire_vtop_step  vtop_step  vss_step 40f   $ estimated wire load
 
 .control

@@ -8,18 +8,20 @@
 * Sequence
 * ---------------------------------------------------------------------------
 
-.param t_wake  = 2u
-.param tper    = {1/fclk}
-.param t_en    = 100n
-.param t_clk0  = {t_en + t_wake}
-.param t_start = {t_clk0 + 2.5*tper}
-.param t_stop  = {t_clk0 + 15*tper}
-.param t_edge  = 0.2n
-.csparam tper    = {tper}
-.csparam vhalf   = {vdd/2}
-.csparam t_clk0  = {t_clk0}
-.csparam t_start = {t_start}
-.csparam t_stop  = {t_stop}
+.param step_cap = 0.5n
+.param t_wake   = 2u
+.param tper     = {1/fclk}
+.param t_en     = 100n
+.param t_clk0   = {t_en + t_wake}
+.param t_start  = {t_clk0 + 2.5*tper}
+.param t_stop   = {t_clk0 + 15*tper}
+.param t_edge   = 0.2n
+.csparam step_cap = {step_cap}
+.csparam tper     = {tper}
+.csparam vhalf    = {vdd/2}
+.csparam t_clk0   = {t_clk0}
+.csparam t_start  = {t_start}
+.csparam t_stop   = {t_stop}
 
 * ---------------------------------------------------------------------------
 * Supplies
@@ -76,8 +78,9 @@ Xloadd done  0 0 vbench vbench loadd sky130_fd_sc_hd__inv_2
 
 .control
 save v(vdda) v(vss) v(start) v(done) v(xdut.ain) i(Vdda_src) i(Vddd_src)
++    v(xdut.xcore.xcomparator.gate1) v(xdut.xcore.xcomparator.gate2)
 +    v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-tran 0.1n $&t_stop 0 0.1n
+tran $&step_cap $&t_stop 0 $&step_cap
 
 * conversion time, start at the pin to done
 meas tran t_go   when v(start)=$&vhalf rise=1
@@ -113,6 +116,17 @@ meas tran ain_v avg v(xdut.ain) from=$&t_go to=$&t_done
 let code_error_lsb = abs(code + 0.5 - 1024*ain_ratio)
 echo "code_error_lsb = $&code_error_lsb"
 echo "ain_v = $&ain_v"
+
+* coupled gates against the supply, start to done
+meas tran gate1_peak max v(xdut.xcore.xcomparator.gate1) from=$&t_go to=$&t_done
+meas tran gate2_peak max v(xdut.xcore.xcomparator.gate2) from=$&t_go to=$&t_done
+meas tran rail_low min v(vdda) from=$&t_go to=$&t_done
+let gate_peak = gate1_peak
+if gate2_peak > gate1_peak
+  let gate_peak = gate2_peak
+end
+let gate_margin_mv = (rail_low - gate_peak) * 1e3
+echo "gate_margin_mv = $&gate_margin_mv"
 
 * supply current over the conversion
 let idd = -(i(Vdda_src) + i(Vddd_src))

@@ -136,3 +136,82 @@ the result.
      - back-to-back conversions at 12-cycle spacing in the SAR logic
        testbench (tests/test_sar_logic.py); the logic bench around the model
        carries the same case once it is built
+
+3 Findings on the first circuit
+===============================
+
+The first circuit that converted at every corner was read against its
+neighbours, and each finding was checked with a saved whole conversion or a
+block run at tt. The table below gives each finding, its fix and the run that
+covers it now. Section 6 of the README gives the figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 34 9 35 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Comparator offset follows temperature
+     - the strobe came 3.9 ns after cmp_clk rose, before the preamplifier
+       settled (gain about 1.9 at the strobe), so the StrongARM's own offset
+       reached the input almost undivided; its gain went as 1/T, and one
+       sample moved by 3.5 mV from 27 C to 125 C
+     - serious
+     - the preamplifier's tail mirrors the beta multiplier's diode at its
+       current density, so gm follows 1/Rs and gm RL is a ratio of high_po
+       resistors (gain 6.8 to 7.0 over the three corners); the strobe waits
+       for a high_po and MIM delay matched to the preamplifier's time
+       constant (14 to 24 ns), so the gain has settled
+     - own row cmp_offset_drift (cmp_offset_drift bench: offset change from
+       27 C to -40 and 125 C at the code converted there, 10 fixed-seed
+       samples)
+   * - Comparator noise not estimated
+     - two 10 fF floating gates carry about 0.64 mV rms of kT/C each, and
+       the unsettled preamplifier adds more; the one-point correction
+       subtracts a second noisy code
+     - serious
+     - 100 fF coupling capacitors, 10 fF on each preamplifier output to
+       bound its noise bandwidth
+     - own row cmp_noise (cmp_noise bench: charge frozen by the auto-zero
+       plus the preamplifier's output over its bandwidth, from .noise,
+       stated as an estimate)
+   * - Floating gate above the supply
+     - in the cycle that loads the MSB trial the comparator evaluated with
+       the ladder at code 0, and gate1 reached 2.0 V at tt
+     - minor
+     - the logic raises cmp_clk only while a trial is on the ladder
+       (cmp_clk = not clk and evaluate, evaluate set at the MSB load and
+       cleared at done), ten pulses a conversion
+     - tests/sar_logic_tb.sv on the RTL and the gate netlist
+       (tests/test_sar_logic.py); own row cmp_gate_margin (conversion bench:
+       supply less the highest coupled gate from start to done)
+   * - Comparator stays on with en low
+     - its bias chain and tail ran from vdda whatever en was; 3.6 uA
+       standby at tt
+     - minor
+     - the comparator takes its bias from the beta multiplier's nbias,
+       which en low clamps to vss, and has no other static path
+     - own row standby_current (standby bench: whole channel, en low, clock
+       stopped, transient)
+   * - Slope read as a chord
+     - the chord between -40, 27 and 125 C hid a local slope of 2.60 LSB/C
+       at 125 C behind 2.81 LSB/C
+     - minor
+     - the sweep also prints the least end derivative of the quadratic
+       through the three codes
+     - own row slope_local (sweep bench), tests/test_codemap.py
+   * - Op-amp offset drift without mismatch
+     - opamp_offset_drift ran on the nominal devices only
+     - minor
+     - the row runs 10 fixed-seed samples
+     - own row opamp_offset_drift (front_end bench, 10 samples)
+   * - Run time of a whole conversion
+     - 41,316 points at a 0.1 ns step cap, 16 minutes a conversion and
+       47 minutes of CI
+     - condition
+     - a 0.5 ns step cap, adopted with the comparison of every
+       whole-circuit run of CI at both caps
+     - doc/failures.md, the CI time stated in the README

@@ -1,7 +1,7 @@
 * ---------------------------------------------------------------------------
 * bias.spice    beta-multiplier bias with start-up
 * ---------------------------------------------------------------------------
-.subckt bias vdda vss en ibias
+.subckt bias vdda vss en ibias nbias
 
 * enable
 XMI1 en_b  en    vss  vss  sky130_fd_pr__nfet_01v8     w=1  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -1,7 +1,7 @@
 * ---------------------------------------------------------------------------
 * comparator.spice    auto-zeroed coupled preamplifier, StrongARM and SR latch
 * ---------------------------------------------------------------------------
-.subckt comparator vdda vss inp inn clk out
+.subckt comparator vdda vss nbias inp inn clk out
 
 * ---------------------------------------------------------------------------
 * Phases
@@ -31,12 +31,14 @@ XRA   connect    amplify_rc vss       sky130_fd_pr__res_high_po  w=0.35 l=50    
 XCA   amplify_rc vss                  sky130_fd_pr__cap_mim_m3_1 w=2.2  l=2.2                                $ about 11 fF, RC near 0.5 ns
 XMD9  amplify_b  amplify_rc vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ long L limits the crowbar current of the slow edge
 XMD10 amplify_b  amplify_rc vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMD11 amplify    amplify_b  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMD12 amplify    amplify_b  vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * strobe delay
-XRD   amplify    delay_rc   vss       sky130_fd_pr__res_high_po  w=0.35 l=100                                $ about 94 kOhm
-XCD   delay_rc   vss                  sky130_fd_pr__cap_mim_m3_1 w=3.2  l=3.2                                $ about 22 fF, RC near 2 ns
+* The strobe waits for the preamplifier to settle. Its delay is a high_po
+* resistor and a MIM capacitor like the preamplifier's own time constant, so
+* the two follow each other over the corners.
+XRD   connect    delay_rc   vss       sky130_fd_pr__res_high_po  w=0.35 l=149                                $ a load resistor's copy
+XCD   delay_rc   vss                  sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8                               $ about 230 fF, strobe near 23 ns, four to five preamplifier time constants
+XMDR  delay_rc   clk_b      vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ empties the capacitor in the auto-zero phase
 XMD13 delay3_b   delay_rc   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ long L limits the crowbar current of the slow edge
 XMD14 delay3_b   delay_rc   vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMD15 delay3     delay3_b   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -75,8 +77,8 @@ XMT6  strobe     strobe_b   vdda  vdda sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=
 * input common mode and its offset is stored on the coupling capacitors.
 * Then the gates float, plate1 leaves inn for inp, and gate1 - gate2
 * follows inp - inn.
-XCI1  gate1      plate1               sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1   $ about 10 fF, light load for the ladder
-XCI2  gate2      plate2               sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XCI1  gate1      plate1               sky130_fd_pr__cap_mim_m3_1 w=7   l=7     $ about 100 fF, sets the sampled kT/C of the auto-zero
+XCI2  gate2      plate2               sky130_fd_pr__cap_mim_m3_1 w=7   l=7
 
 * plate1 to inn while delay1 is low
 XMA1  plate1     delay1_b   inn  vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ low Vt, the gate still opens at mid-supply at ss_cold
@@ -91,7 +93,7 @@ XMB3  plate2     vdda       inn  vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 
 XMB4  plate2     vss        inn  vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * auto-zero while clk is low
-XMQ1  gate1      clk_b      pre1 vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ both ends sit at 1.4 to 1.6 V, so its charge does not move with the input
+XMQ1  gate1      clk_b      pre1 vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ both ends sit at 1.0 to 1.2 V, so its charge does not move with the input
 XMQ2  gate1      clk_d      pre1 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMQ3  gate2      clk_b      pre2 vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMQ4  gate2      clk_d      pre2 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -104,21 +106,20 @@ XMQ4  gate2      clk_d      pre2 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0
 * straight, the StrongARM pair kicked them by about 150 mV.
 
 * tail bias
-XRB1  vdda       bias_top1  vss       sky130_fd_pr__res_high_po  w=0.35 l=290                                $ four load units, about 1 uA at tt
-XRB2  bias_top1  bias_top2  vss       sky130_fd_pr__res_high_po  w=0.35 l=290
-XRB3  bias_top2  bias_top3  vss       sky130_fd_pr__res_high_po  w=0.35 l=290
-XRB4  bias_top3  bias_tail  vss       sky130_fd_pr__res_high_po  w=0.35 l=290
-XMG1  bias_tail  bias_tail  vss  vss  sky130_fd_pr__nfet_01v8 w=1    l=1    ad=0.29   as=0.29   pd=2.58 ps=2.58   $ reference of the tail
-XCB   bias_tail  vss                  sky130_fd_pr__cap_mim_m3_1 w=7    l=7                                  $ about 100 fF, holds the tail against kickback
+* The tail mirrors the beta multiplier's diode, so that gm follows 1/Rs and
+* the gain gm RL is a ratio of two high_po resistors. en low clamps nbias
+* and leaves the comparator without current.
+XRB   nbias      bias_tail  vss       sky130_fd_pr__res_high_po  w=0.35 l=110                                $ about 100 kOhm, filter against kickback into the bias
+XCB   bias_tail  vss                  sky130_fd_pr__cap_mim_m3_1 w=7    l=7                                  $ about 100 fF
 
 * input pair
-XMP0  tail_p     bias_tail  vss    vss sky130_fd_pr__nfet_01v8 w=2    l=1    ad=0.58   as=0.58   pd=4.58 ps=4.58   $ twice the reference
-XMP1  pre1       gate1      tail_p vss sky130_fd_pr__nfet_01v8 w=1    l=0.3  ad=0.29   as=0.29   pd=2.58 ps=2.58   $ small gate, auto-zero takes its offset
-XMP2  pre2       gate2      tail_p vss sky130_fd_pr__nfet_01v8 w=1    l=0.3  ad=0.29   as=0.29   pd=2.58 ps=2.58
+XMP0  tail_p     bias_tail  vss    vss sky130_fd_pr__nfet_01v8 w=8    l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16   $ copy of the bias diode, about 10 uA
+XMP1  pre1       gate1      tail_p vss sky130_fd_pr__nfet_01v8 w=2    l=1    ad=0.58   as=0.58   pd=4.58 ps=4.58   $ current density of the bias diode, so gm tracks it
+XMP2  pre2       gate2      tail_p vss sky130_fd_pr__nfet_01v8 w=2    l=1    ad=0.58   as=0.58   pd=4.58 ps=4.58
 
 * loads
-XRL1  vdda       pre1       vss       sky130_fd_pr__res_high_po  w=0.35 l=290                                $ about 270 kOhm, gain near 8
-XRL2  vdda       pre2       vss       sky130_fd_pr__res_high_po  w=0.35 l=290
+XRL1  vdda       pre1       vss       sky130_fd_pr__res_high_po  w=0.35 l=149                                $ about 140 kOhm, 0.7 V drop and gain near 9
+XRL2  vdda       pre2       vss       sky130_fd_pr__res_high_po  w=0.35 l=149
 
 * output short until amplify
 * Hold pre1 and pre2 together from the end of auto-zero until the plates
@@ -181,12 +182,4 @@ XMS8  stack2     q          vss    vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad
 XMO1  out        q_b        vss    vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
 XMO2  out        q_b        vdda   vdda sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58
 
-* wire loads
-cwire_plate1 plate1 vss 3f    $ estimated wire load, MIM bottom plate and switches
-cwire_plate2 plate2 vss 3f    $ estimated wire load, MIM bottom plate and switch
-cwire_gate1  gate1  vss 2f    $ estimated wire load
-cwire_gate2  gate2  vss 2f    $ estimated wire load
-cwire_pre1   pre1   vss 3f    $ estimated wire load
-cwire_pre2   pre2   vss 3f    $ estimated wire load
-cwire_out    out    vss 10f   $ estimated wire load
 .ends comparator

@@ -107,12 +107,7 @@ def main(path):
     for index in range(2 * DUMMIES):
         out.append(f"XRD{index} vss vss vss sky130_fd_pr__res_high_po "
                    f"w={STRIP_W} l={STRIP_L:g}")
-    out += [
-        "",
-        "* wire loads",
-        "cwire_vdac vdac vss 15f   $ estimated wire load",
-        ".ends dac",
-    ]
+    out += ["", ".ends dac"]
     Path(path).write_text("\n".join(out) + "\n")
 
 

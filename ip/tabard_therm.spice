@@ -8,10 +8,10 @@
 Xbridge vdda vss en vtop bp bn                     bridge
 Xgain   vtop vss bp bn sum_n sum_p ain             gain_network
 Xopamp  vdda vss ibias sum_p sum_n ain             opamp
-Xbias   vdda vss en ibias                          bias
+Xbias   vdda vss en ibias nbias                    bias
 
 * converter
-Xcore   vdda vss ain d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 cmp_clk cmp vdac
+Xcore   vdda vss nbias ain d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 cmp_clk cmp vdac
 +       sar_core
 Xlogic  vddd vss clk start en cmp cmp_clk d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
 +       code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 done
@@ -20,6 +20,7 @@ Xlogic  vddd vss clk start en cmp cmp_clk d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
 * wire loads
 cwire_ain     ain     vss 80f   $ estimated wire load, op-amp to comparator
 cwire_ibias   ibias   vss 30f   $ estimated wire load
+cwire_nbias   nbias   vss 30f   $ estimated wire load, bias to comparator
 cwire_vtop    vtop    vss 40f   $ estimated wire load, bridge to divider
 cwire_cmp     cmp     vss 15f   $ estimated wire load
 cwire_cmp_clk cmp_clk vss 15f   $ estimated wire load

@@ -16,6 +16,7 @@ module sar_logic (
     logic [1:0] enable_sync;
     logic       reset_n;
     logic       busy;
+    logic       evaluate;
     logic [9:0] trial;
     logic [9:0] decided;
 
@@ -37,8 +38,10 @@ module sar_logic (
     // -----------------------------------------------------------------------
 
     // Evaluate while clk is low, so that the latch holds its decision at the
-    // rising edge that samples it.
-    assign cmp_clk = ~clk & busy;
+    // rising edge that samples it. No evaluation in the cycle that loads the
+    // MSB trial: with the ladder still at code 0 the coupled gate would be
+    // pushed above the supply, and that decision is never used.
+    assign cmp_clk = ~clk & evaluate;
 
     // -----------------------------------------------------------------------
     // Successive approximation
@@ -50,25 +53,28 @@ module sar_logic (
 
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
-            busy  <= 1'b0;
-            trial <= '0;
-            dac   <= '0;
-            code  <= '0;
-            done  <= 1'b0;
+            busy     <= 1'b0;
+            evaluate <= 1'b0;
+            trial    <= '0;
+            dac      <= '0;
+            code     <= '0;
+            done     <= 1'b0;
         end else begin
             done <= 1'b0;
 
             if (!busy) begin
                 busy <= start;
             end else if (trial == '0) begin
-                trial <= 10'b10_0000_0000;
-                dac   <= 10'b10_0000_0000;
+                evaluate <= 1'b1;
+                trial    <= 10'b10_0000_0000;
+                dac      <= 10'b10_0000_0000;
             end else if (trial[0]) begin
-                busy  <= 1'b0;
-                trial <= '0;
-                dac   <= '0;
-                code  <= decided;
-                done  <= 1'b1;
+                busy     <= 1'b0;
+                evaluate <= 1'b0;
+                trial    <= '0;
+                dac      <= '0;
+                code     <= decided;
+                done     <= 1'b1;
             end else begin
                 trial <= trial >> 1;
                 dac   <= decided | (trial >> 1);

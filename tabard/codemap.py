@@ -124,3 +124,22 @@ def least_slope(codes):
     temperatures = sorted(table)
     return min((table[high] - table[low]) / (high - low)
                for low, high in zip(temperatures, temperatures[1:]))
+
+
+def least_end_slope(codes):
+    """Smaller end slope of the quadratic through three codes, LSB/C."""
+    if not isinstance(codes, dict) or len(codes) != 3:
+        raise MapError("need codes at exactly three temperatures")
+    table = dict(zip(_finite(codes.keys(), "temperatures"), _finite(codes.values(), "codes")))
+    if len(table) != 3:
+        raise MapError("need three distinct temperatures")
+    low, middle, high = sorted(table)
+
+    # divided differences
+    first = (table[middle] - table[low]) / (middle - low)
+    second = (table[high] - table[middle]) / (high - middle)
+    curvature = (second - first) / (high - low)
+
+    slope_low = first + curvature * (low - middle)
+    slope_high = first + curvature * (2 * high - low - middle)
+    return min(slope_low, slope_high)

@@ -104,12 +104,25 @@ def sweep_figures(results, code_map):
         "temp_error_c": codemap.worst(corrected),
         "raw_error_c": codemap.worst(raw),
         "slope_lsb_per_c": codemap.least_slope(codes),
+        "slope_local_lsb_per_c": codemap.least_end_slope(codes),
         "code_min": min(codes.values()),
         "code_max": max(codes.values()),
         "ain_cold_v": results[cold]["ain_v"],
         "ain_hot_v": results[hot]["ain_v"],
         "sweep_code_error_lsb": max(figures["code_error_lsb"] for figures in results.values()),
     }
+
+
+def bench_jobs():
+    """Conversions at once, one per temperature unless TABARD_SWEEP_JOBS says fewer."""
+    text = os.environ.get("TABARD_SWEEP_JOBS", str(len(SWEEP_TEMPERATURES)))
+    try:
+        jobs = int(text)
+    except ValueError as error:
+        raise SweepError(f"TABARD_SWEEP_JOBS must be a whole number, not {text!r}") from error
+    if jobs < 1:
+        raise SweepError(f"TABARD_SWEEP_JOBS must be at least 1, not {jobs}")
+    return jobs
 
 
 def bench():
@@ -120,7 +133,7 @@ def bench():
     except KeyError as error:
         raise SweepError(f"{error.args[0]} is not set: run the sweep through signoff") from error
     code_map = codemap.load()
-    results = convert_all(header, netlist, SWEEP_TEMPERATURES, folder, len(SWEEP_TEMPERATURES))
+    results = convert_all(header, netlist, SWEEP_TEMPERATURES, folder, bench_jobs())
     for name, value in sweep_figures(results, code_map).items():
         print(f"{name} = {value:.6g}")
 

@@ -140,8 +140,9 @@ module sar_logic_tb;
               $sformatf("code %0d, expected %0d %s", code, expect_code, where));
         check(done === expect_done,
               $sformatf("done %b, expected %b %s", done, expect_done, where));
-        check(cmp_clk === (~clk & expect_busy),
-              $sformatf("cmp_clk %b with clk %b and busy %b %s", cmp_clk, clk, expect_busy, where));
+        check(cmp_clk === (~clk & expect_busy & (expect_dac != 0)),
+              $sformatf("cmp_clk %b with clk %b, busy %b and dac %0d %s", cmp_clk, clk, expect_busy,
+                        expect_dac, where));
     endtask
 
     always @(posedge clk) begin
@@ -198,8 +199,8 @@ module sar_logic_tb;
         check(edges - first_edge == 11,
               $sformatf("done %0d edges after start was sampled, expected 11", edges - first_edge));
         check(code === value[9:0], $sformatf("code %0d for input %0d", code, value));
-        check(cmp_clk_count - first_pulses == 11,
-              $sformatf("%0d cmp_clk pulses in a conversion, expected 11", cmp_clk_count - first_pulses));
+        check(cmp_clk_count - first_pulses == 10,
+              $sformatf("%0d cmp_clk pulses in a conversion, expected 10", cmp_clk_count - first_pulses));
         @(posedge clk) #1;
         check(done === 1'b0, "done high for more than one cycle");
         check(done_count - first_done == 1, "not exactly one done in a conversion");

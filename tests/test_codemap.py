@@ -149,3 +149,62 @@ def test_least_slope_needs_three_temperatures():
         codemap.least_slope({27.0: 390.0, 125.0: 668.0})
     with pytest.raises(codemap.MapError):
         codemap.least_slope("178 390 668")
+
+
+# ---------------------------------------------------------------------------
+# Least end slope
+# ---------------------------------------------------------------------------
+
+def quadratic(b0, b1, b2, temperatures=(-40.0, 27.0, 125.0)):
+    return {t: b0 + b1 * t + b2 * t * t for t in temperatures}
+
+
+def test_end_slope_takes_the_flatter_end_in_either_order():
+    # code = 300 + 3 T - 0.004 T^2: 3.32 LSB/C at -40 C, 2.0 at 125 C
+    hot_flat = quadratic(300.0, 3.0, -0.004)
+    assert codemap.least_end_slope(hot_flat) == pytest.approx(2.0, rel=1e-12)
+    assert codemap.least_end_slope(dict(reversed(list(hot_flat.items())))) == pytest.approx(2.0, rel=1e-12)
+
+    # code = 300 + 3 T + 0.004 T^2: 2.68 LSB/C at -40 C, 4.0 at 125 C
+    cold_flat = quadratic(300.0, 3.0, 0.004)
+    assert codemap.least_end_slope(cold_flat) == pytest.approx(2.68, rel=1e-12)
+    assert codemap.least_end_slope(dict(reversed(list(cold_flat.items())))) == pytest.approx(2.68, rel=1e-12)
+
+
+def test_end_slope_is_below_the_chord_of_a_bending_curve():
+    # the chord from 27 to 125 C reads 2.392 LSB/C where the end reads 2.0
+    hot_flat = quadratic(300.0, 3.0, -0.004)
+    assert codemap.least_slope(hot_flat) == pytest.approx(2.392, rel=1e-12)
+    assert codemap.least_end_slope(hot_flat) < codemap.least_slope(hot_flat) - 0.3
+
+
+def test_end_slope_of_a_line_is_its_slope():
+    assert codemap.least_end_slope(quadratic(180.0, 2.8, 0.0)) == pytest.approx(2.8, rel=1e-12)
+
+
+def test_end_slope_at_other_temperatures():
+    # 27 C is not needed; the ends are -10 and 90 C: 3.08 and 2.28 LSB/C
+    codes = quadratic(300.0, 3.0, -0.004, temperatures=(90.0, -10.0, 40.0))
+    assert codemap.least_end_slope(codes) == pytest.approx(2.28, rel=1e-12)
+
+
+def test_falling_codes_give_a_negative_end_slope():
+    codes = quadratic(300.0, -3.0, 0.004)
+    assert codemap.least_end_slope(codes) == pytest.approx(-3.32, rel=1e-12)
+
+
+def test_end_slope_needs_three_numeric_codes():
+    with pytest.raises(codemap.MapError):
+        codemap.least_end_slope({27.0: 390.0, 125.0: 668.0})
+    with pytest.raises(codemap.MapError):
+        codemap.least_end_slope({-40.0: 178.0, 27.0: 390.0, 80.0: 520.0, 125.0: 668.0})
+    with pytest.raises(codemap.MapError):
+        codemap.least_end_slope({-40.0: 178.0, 27.0: "x", 125.0: 668.0})
+    with pytest.raises(codemap.MapError):
+        codemap.least_end_slope({-40.0: 178.0, 27.0: float("nan"), 125.0: 668.0})
+    with pytest.raises(codemap.MapError):
+        codemap.least_end_slope({-40.0: 178.0, 27.0: 390.0, "27": 668.0})
+    with pytest.raises(codemap.MapError):
+        codemap.least_end_slope("178 390 668")
+    with pytest.raises(codemap.MapError):
+        codemap.least_end_slope(None)

@@ -156,3 +156,82 @@ its fix, newest last.
   ss_cold; the floating gates have only the 10 fF couplings to hold them.
 - Fix: low-Vt plate switches, and an NMOS preamplifier with resistor loads
   between the floating gates and the StrongARM.
+
+## 15 Comparator offset followed die temperature
+
+- Symptom: with mismatch, the comparator offset at the converted code moved
+  by up to 3.5 mV between 27 C and 125 C (sigma 8.3, 10.0 and 12.0 mV at
+  -40, 27 and 125 C), about 0.7 C after the one-point correction.
+- Cause: the strobe came 3.9 ns after cmp_clk rose, while the preamplifier
+  needed about 8 ns, so its gain at the strobe was about 1.9 and the
+  StrongARM's offset reached the input almost undivided. The preamplifier's
+  settled gain gm RL went as 1/T, since its bias came from a resistor chain
+  and its pair ran in weak inversion.
+- Fix: the tail mirrors the beta multiplier's diode and the pair runs at the
+  diode's current density, so gm follows 1/Rs and gm RL is a ratio of two
+  high_po resistors. The strobe waits for a delay made of a copy of the load
+  resistor and a MIM capacitor, four to five preamplifier time constants.
+
+## 16 Strobe delay from the bias current spread fourfold
+
+- Symptom: a strobe delay that discharged a capacitor with a copy of the
+  bias current gave 9 ns at ff_hot and 38 ns at ss_cold, while the
+  preamplifier's time constant hardly moved.
+- Cause: the beta multiplier's current rises with temperature (its gm is
+  held, not its current), and the ss_cold corner lowers it further through
+  the high resistors.
+- Fix: an RC delay from a copy of the preamplifier's load resistor, so that
+  delay and time constant follow each other.
+
+## 17 Noise probe on the floating gates read high
+
+- Symptom: the first noise bench read 0.88 mV rms on gate1 - gate2 in the
+  auto-zero phase, and raising the coupling capacitors from 32 to 100 fF
+  hardly changed it.
+- Cause: the probe took the gate voltage, whose noise above 1 GHz comes from
+  the plate switches across a few fF of gate wiring. What the auto-zero
+  freezes is the charge on each gate.
+- Fix: the probe forms (gate - plate) + (Cpar / Cc) gate on both sides,
+  with Cpar / Cc taken from the measured coupling of the same run.
+
+## 18 Amplifying-phase noise on a false operating point
+
+- Symptom: at ss_cold the noise bench's amplifying phase gave a pair gm
+  12% below the auto-zero's.
+- Cause: with the auto-zero switches off the gates' DC came from junction
+  leakage, which at -40 C held them near 0.85 V and put the tail in triode.
+- Fix: the bench holds the auto-zero NMOS in deep subthreshold (its
+  threshold shifted to 0.35 V above its gate drive), which sets the gates at
+  the auto-zero's DC and leaves them open above a few kHz. The bench fails
+  when gm moves by more than 2% or the switch conducts within the band.
+
+## 19 Temperature lost on reset
+
+- Symptom: the first cmp_offset_drift run reported the same code and
+  offset at -40, 27 and 125 C.
+- Cause: ngspice's `reset` restores the deck's temperature, so an
+  `option temp` given before it is lost.
+- Fix: the bench sets the temperature again after every reset.
+
+## 20 Ladder settling read at the wrong instant
+
+- Symptom: with 100 fF coupling capacitors the dac_settling bench gave
+  2.98 LSB at tt.
+- Cause: the ladder also charges the coupling capacitors while the
+  preamplifier's common mode recovers through its loads, about 26 ns, and
+  the bench still sampled vdac at the falling clock edge. The comparator
+  compares ain with vdac at its own strobe, some 14 to 30 ns later.
+- Fix: the bench finds the comparator's strobes and samples vdac there:
+  0.017 LSB at tt.
+
+## 21 Coupled gate above the supply at the MSB load
+
+- Symptom: in a whole conversion at ss_cold the coupled gates reached
+  1.769 V against a 1.699 V supply.
+- Cause: at the MSB load the ladder steps from code 0 to 512 with both
+  plates on vdac in the auto-zero phase, and the gates follow it by the
+  capacitive divider before the loads pull them back. The preamplifier's
+  outputs sat at 1.29 V, which left too little room.
+- Fix: loads of 140 kOhm with a 10 uA tail put the outputs 0.7 V below the
+  supply at every corner, which also raises the gain to about 9 and shortens
+  the time constant on the drawn wiring.
