@@ -9,8 +9,9 @@ BUILD    := build
 JOBS     ?= 8
 CROSSING_JOBS ?= 2
 SWEEP_JOBS    ?= 2
+STEP_JOBS     ?= 6
 
-.PHONY: all logic convert code-map crossings sweep-mismatch layout pytest signoff test clean
+.PHONY: all logic convert code-map crossings sweep-mismatch step-check layout pytest signoff signoff-core signoff-channel test clean
 
 all: logic
 
@@ -43,12 +44,16 @@ code-map: logic
 # ---------------------------------------------------------------------------
 
 # crossing corners, build/crossings/crossings.md
-crossings: logic
+crossings: logic layout
 	SIGNOFF=$(SIGNOFF) $(PYTHON) -m tabard.crossings corners --jobs $(CROSSING_JOBS)
 
 # sweep at tt, mismatch seeds 1 to 4
-sweep-mismatch: logic
+sweep-mismatch: logic layout
 	SIGNOFF=$(SIGNOFF) $(PYTHON) -m tabard.crossings mismatch --jobs $(SWEEP_JOBS)
+
+# whole-circuit runs of CI at 0.1 ns and 0.5 ns step caps, build/step_check/step_check.md
+step-check: logic layout
+	SIGNOFF=$(SIGNOFF) $(PYTHON) -m tabard.stepcheck --jobs $(STEP_JOBS)
 
 # ---------------------------------------------------------------------------
 # Layout
@@ -70,7 +75,14 @@ layout:
 pytest: logic
 	$(PYTHON) -m pytest -q tests
 
-signoff: logic
+# The core's configuration runs beside the channel's, each log whole.
+signoff: logic layout
+	$(MAKE) -j2 --output-sync=target signoff-core signoff-channel
+
+signoff-core:
+	$(SIGNOFF) run signoff/sar_core.toml
+
+signoff-channel:
 	$(SIGNOFF) run signoff/tabard_therm.toml
 
 test: pytest signoff

@@ -10,6 +10,10 @@ cmp_noise    comparator input-referred noise of one decision, estimate from .noi
 * cmp_noise.spice    decision noise from .noise, an estimate
 * ---------------------------------------------------------------------------
 
+* Run by tabard/noise.py, which gives the corner's models and cells in place
+* of the includes above and renames the comparator's devices for the
+* extracted core.
+
 * supplies
 vsupply supply 0 {vdd}
 rsupply supply vdda 0.5
@@ -111,28 +115,45 @@ end
 reset
 op
 let vdac_static = v(vdac)
-let ain_level = vdac_static + 1e-3
-alterparam ain_level = $&ain_level
+set vdac_static = "$&vdac_static"
 destroy all
 
-* coupling and preamplifier gain just before the strobe
-reset
-tran 0.1n 90n 0 0.1n
-let vhalf = 0.5 * v(vdda)[length(v(vdda)) - 1]
-meas tran t_strobe when v(xdut.xcomparator.strobe) = $&vhalf rise = 1
-let t_gain = t_strobe - 0.1n
-let input_diff = v(ain) - v(vdac)
-let gate_diff = v(xdut.xcomparator.gate1) - v(xdut.xcomparator.gate2)
-let pre_diff = v(xdut.xcomparator.pre2) - v(xdut.xcomparator.pre1)
-meas tran input_at find input_diff at = $&t_gain
-meas tran gate_at find gate_diff at = $&t_gain
-meas tran pre_at find pre_diff at = $&t_gain
-let coupling = gate_at / input_at
-let preamp_gain = pre_at / gate_at
-let strobe_ns = (t_strobe - 20e-9) * 1e9
+* coupling and preamplifier gain just before the strobe leaves ground (2% of
+* the supply), where the latch's kickback has not begun. ain runs 1 mV above
+* and then 1 mV below vdac, and the two runs are subtracted, since the gates
+* also hold what the auto-zero stored on them.
+foreach sign 1 -1
+  let ain_level = $vdac_static + $sign * 1e-3
+  alterparam ain_level = $&ain_level
+  reset
+  tran 0.1n 90n 0 0.1n
+  let vstart = 0.02 * v(vdda)[length(v(vdda)) - 1]
+  meas tran t_strobe when v(xdut.xcomparator.strobe) = $&vstart rise = 1
+  let t_gain = t_strobe - 0.1n
+  let input_diff = v(ain) - v(vdac)
+  let gate_diff = v(xdut.xcomparator.gate1) - v(xdut.xcomparator.gate2)
+  let pre_diff = v(xdut.xcomparator.pre2) - v(xdut.xcomparator.pre1)
+  meas tran input_at find input_diff at = $&t_gain
+  meas tran gate_at find gate_diff at = $&t_gain
+  meas tran pre_at find pre_diff at = $&t_gain
+  if $sign > 0
+    set input_above = "$&input_at"
+    set gate_above = "$&gate_at"
+    set pre_above = "$&pre_at"
+  else
+    set input_below = "$&input_at"
+    set gate_below = "$&gate_at"
+    set pre_below = "$&pre_at"
+  end
+  let strobe_ns = (t_strobe - 20e-9) * 1e9
+  set strobe_ns = "$&strobe_ns"
+  destroy all
+end
+let coupling = ($gate_above - $gate_below) / ($input_above - $input_below)
+let preamp_gain = ($pre_above - $pre_below) / ($gate_above - $gate_below)
 echo "coupling = $&coupling"
 echo "preamp_gain = $&preamp_gain"
-echo "strobe_ns = $&strobe_ns"
+echo "strobe_ns = $strobe_ns"
 let weight = 1 / coupling - 1
 set coupling = "$&coupling"
 set preamp_gain = "$&preamp_gain"
@@ -154,14 +175,14 @@ destroy all
 * amplifying phase: preamplifier output over its own bandwidth
 * Left floating, the gates would take their DC from junction leakage, which
 * at ss_cold puts the tail in triode. Their auto-zero NMOS switches are
-* therefore held in deep subthreshold (Vth shifted to 0.35 V above their
+* therefore held in deep subthreshold (Vth shifted to 0.5 V above their
 * gate drive): that holds the gates at the auto-zero's DC, yet leaves them
 * open above a few kHz, far below the 1 MHz where the integral starts.
 alterparam clock_high = 0
 reset
 op
 let gm_zero = @m.xdut.xcomparator.xmp1.msky130_fd_pr__nfet_01v8[gm]
-let shift = 0.35 - v(xdut.xcomparator.pre1) - @m.xdut.xcomparator.xmq1.msky130_fd_pr__nfet_01v8[vth]
+let shift = 0.5 - v(xdut.xcomparator.pre1) - @m.xdut.xcomparator.xmq1.msky130_fd_pr__nfet_01v8[vth]
 set gm_zero = "$&gm_zero"
 set shift = "$&shift"
 destroy all

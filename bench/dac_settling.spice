@@ -19,7 +19,9 @@ vground vss 0 0
 * Rising clk edges e1 to e16 every 125 ns from 100 ns. Codes: 0, 512 at e1,
 * 256 at e2, 512 at e3, 768 at e4, 512 at e8, 256 at e12. The last three are
 * held four cycles and give the static levels. The comparator strobes later
-* than the falling clk edge by its own delay, and vdac counts there.
+* than the falling clk edge by its own delay, and vdac counts where the strobe
+* leaves ground (2% of the supply): the latch's kickback moves vdac by about
+* 3 LSB within 0.4 ns of that, so a later sample reads the kick, not the ladder.
 .param period=125n edge=0.2n
 .param e1=100n e2=225n e3=350n e4=475n e8=975n e12=1475n
 
@@ -83,13 +85,14 @@ tran 0.25n 1980n 0 0.1n
 
 * the comparator's own strobes: rise 2, 3 and 5 end the step windows, 8, 12
 * and 16 end the holds
-let vhalf = 0.5 * v(vdda)[0]
-meas tran strobe_2 when v(xdut.xcomparator.strobe) = $&vhalf rise = 2
-meas tran strobe_3 when v(xdut.xcomparator.strobe) = $&vhalf rise = 3
-meas tran strobe_5 when v(xdut.xcomparator.strobe) = $&vhalf rise = 5
-meas tran strobe_8 when v(xdut.xcomparator.strobe) = $&vhalf rise = 8
-meas tran strobe_12 when v(xdut.xcomparator.strobe) = $&vhalf rise = 12
-meas tran strobe_16 when v(xdut.xcomparator.strobe) = $&vhalf rise = 16
+let vstart = 0.02 * v(vdda)[0]
+meas tran strobe_2 when v(xdut.xcomparator.strobe) = $&vstart rise = 2
+meas tran strobe_3 when v(xdut.xcomparator.strobe) = $&vstart rise = 3
+meas tran strobe_5 when v(xdut.xcomparator.strobe) = $&vstart rise = 5
+meas tran strobe_8 when v(xdut.xcomparator.strobe) = $&vstart rise = 8
+meas tran strobe_12 when v(xdut.xcomparator.strobe) = $&vstart rise = 12
+meas tran strobe_16 when v(xdut.xcomparator.strobe) = $&vstart rise = 16
+
 let strobe_delay_ns = (strobe_2 - 162.5e-9) * 1e9
 echo "strobe_delay_ns = $&strobe_delay_ns"
 set strobe_2 = "$&strobe_2"
@@ -100,15 +103,23 @@ set strobe_12 = "$&strobe_12"
 set strobe_16 = "$&strobe_16"
 linearize v(vdac) v(vdda)
 
-* static levels at the strobe that ends each hold
+* static levels at the strobe that ends each hold, interpolated between
+* samples as the post script reads the step windows
 let dt = 0.25e-9
-let k_768 = floor($strobe_8 / dt + 0.5)
-let k_512 = floor($strobe_12 / dt + 0.5)
-let k_256 = floor($strobe_16 / dt + 0.5)
-let static_768 = v(vdac)[k_768]
-let static_512 = v(vdac)[k_512]
-let static_256 = v(vdac)[k_256]
-let vdda_static = v(vdda)[k_512]
+compose hold_strobes values $strobe_8 $strobe_12 $strobe_16
+let statics = hold_strobes
+let n = 0
+while n < 3
+  let k = floor(hold_strobes[n] / dt)
+  let share = (hold_strobes[n] - time[k]) / dt
+  let statics[n] = v(vdac)[k] + share * (v(vdac)[k + 1] - v(vdac)[k])
+  let n = n + 1
+end
+let static_768 = statics[0]
+let static_512 = statics[1]
+let static_256 = statics[2]
+let k = floor($strobe_12 / dt)
+let vdda_static = v(vdda)[k]
 
 * step windows, from the rising edge to the strobe that follows
 echo "" > settling.txt

@@ -1,7 +1,9 @@
 * ---------------------------------------------------------------------------
 * whole_circuit.spice    one conversion of the whole channel
 * ---------------------------------------------------------------------------
-* Shared by the conversion decks and the sweep. The deck sets fclk.
+* Shared by the conversion decks and the sweep. The deck sets fclk. Probes of
+* nets inside the drawn core are in the conversion decks, which name them as
+* the extracted core does.
 * The kit's cells come with the built sar_logic netlist.
 
 * ---------------------------------------------------------------------------
@@ -78,7 +80,6 @@ Xloadd done  0 0 vbench vbench loadd sky130_fd_sc_hd__inv_2
 
 .control
 save v(vdda) v(vss) v(start) v(done) v(xdut.ain) i(Vdda_src) i(Vddd_src)
-+    v(xdut.xcore.xcomparator.gate1) v(xdut.xcore.xcomparator.gate2)
 +    v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 tran $&step_cap $&t_stop 0 $&step_cap
 
@@ -116,17 +117,6 @@ meas tran ain_v avg v(xdut.ain) from=$&t_go to=$&t_done
 let code_error_lsb = abs(code + 0.5 - 1024*ain_ratio)
 echo "code_error_lsb = $&code_error_lsb"
 echo "ain_v = $&ain_v"
-
-* coupled gates against the supply, start to done
-meas tran gate1_peak max v(xdut.xcore.xcomparator.gate1) from=$&t_go to=$&t_done
-meas tran gate2_peak max v(xdut.xcore.xcomparator.gate2) from=$&t_go to=$&t_done
-meas tran rail_low min v(vdda) from=$&t_go to=$&t_done
-let gate_peak = gate1_peak
-if gate2_peak > gate1_peak
-  let gate_peak = gate2_peak
-end
-let gate_margin_mv = (rail_low - gate_peak) * 1e3
-echo "gate_margin_mv = $&gate_margin_mv"
 
 * supply current over the conversion
 let idd = -(i(Vdda_src) + i(Vddd_src))

@@ -143,7 +143,7 @@ the result.
 The first circuit that converted at every corner was read against its
 neighbours, and each finding was checked with a saved whole conversion or a
 block run at tt. The table below gives each finding, its fix and the run that
-covers it now. Section 6 of the README gives the figures.
+covers it now. Section 2 of the README gives the figures.
 
 .. list-table::
    :header-rows: 1
@@ -162,9 +162,10 @@ covers it now. Section 6 of the README gives the figures.
      - serious
      - the preamplifier's tail mirrors the beta multiplier's diode at its
        current density, so gm follows 1/Rs and gm RL is a ratio of high_po
-       resistors (gain 6.8 to 7.0 over the three corners); the strobe waits
-       for a high_po and MIM delay matched to the preamplifier's time
-       constant (14 to 24 ns), so the gain has settled
+       resistors (gain 8.3 to 8.6 over the three corners, extracted core,
+       cmp_noise bench); the strobe waits for a high_po and MIM delay
+       matched to the preamplifier's time constant (21.2 to 37.5 ns after
+       cmp_clk rises), so the gain has settled
      - own row cmp_offset_drift (cmp_offset_drift bench: offset change from
        27 C to -40 and 125 C at the code converted there, 10 fixed-seed
        samples)
@@ -173,8 +174,8 @@ covers it now. Section 6 of the README gives the figures.
        the unsettled preamplifier adds more; the one-point correction
        subtracts a second noisy code
      - serious
-     - 100 fF coupling capacitors, 10 fF on each preamplifier output to
-       bound its noise bandwidth
+     - 100 fF coupling capacitors; the preamplifier's 140 kOhm loads and
+       the drawn wiring on its outputs bound its noise bandwidth
      - own row cmp_noise (cmp_noise bench: charge frozen by the auto-zero
        plus the preamplifier's output over its bandwidth, from .noise,
        stated as an estimate)

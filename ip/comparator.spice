@@ -16,15 +16,16 @@ XMC4  clk_d      clk_b      vdda vdda sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0
 * release delay
 * plate1 must leave inn only once the gates float. Otherwise the switch's
 * charge, which moves with the common mode, is stored on the coupling
-* capacitor. Four stages leave about 0.3 ns between the two at ff_hot.
-XMD1  delay0_b   clk_d      vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ long L, about 0.1 ns a stage
-XMD2  delay0_b   clk_d      vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMD3  delay0     delay0_b   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMD4  delay0     delay0_b   vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMD5  delay1_b   delay0     vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMD6  delay1_b   delay0     vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMD7  delay1     delay1_b   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMD8  delay1     delay1_b   vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* capacitor. Four stages, each loaded by 15 to 35 fF of drawn wiring, keep
+* the two apart. Long devices here took 2 ns a stage on that wiring.
+XMD1  delay0_b   clk_d      vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum size, the drawn wiring sets the delay
+XMD2  delay0_b   clk_d      vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMD3  delay0     delay0_b   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMD4  delay0     delay0_b   vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMD5  delay1_b   delay0     vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMD6  delay1_b   delay0     vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMD7  delay1     delay1_b   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMD8  delay1     delay1_b   vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * amplify delay
 XRA   connect    amplify_rc vss       sky130_fd_pr__res_high_po  w=0.35 l=50                                 $ about 47 kOhm
@@ -37,7 +38,7 @@ XMD10 amplify_b  amplify_rc vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0
 * resistor and a MIM capacitor like the preamplifier's own time constant, so
 * the two follow each other over the corners.
 XRD   connect    delay_rc   vss       sky130_fd_pr__res_high_po  w=0.35 l=149                                $ a load resistor's copy
-XCD   delay_rc   vss                  sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8                               $ about 230 fF, strobe near 23 ns, four to five preamplifier time constants
+XCD   delay_rc   vss                  sky130_fd_pr__cap_mim_m3_1 w=9.4  l=9.4                                $ about 180 fF with 34 fF of wiring, four to five preamplifier time constants
 XMDR  delay_rc   clk_b      vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ empties the capacitor in the auto-zero phase
 XMD13 delay3_b   delay_rc   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ long L limits the crowbar current of the slow edge
 XMD14 delay3_b   delay_rc   vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42

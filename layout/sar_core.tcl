@@ -92,8 +92,8 @@ proc fet {name cell x y side {tie 1}} {
                     [expr {$x - $side * $half}]             [expr {$y + 0.15}]
     }
 
-    # source and drain bars
-    set bars [expr {max(1, int($w / 2.4))}]
+    # source and drain bars, one of each at least
+    set bars [expr {max($nf == 1 ? 1 : 2, int($w / 2.4))}]
     set bar_height [expr {min(1.0, max(0.36, $w - 0.44))}]
     for {set j 0} {$j < $bars} {incr j} {
         set centre [expr {$y + ($j - ($bars - 1) / 2.0) * 2.4}]
@@ -453,133 +453,156 @@ set entry_gap      0.4
 set channel_pitch  0.6
 set channel_h      0.4
 set cap_clearance  1.5     ;# MIM to unrelated metal3, 1.34 at least
+set cap_reach      7.0     ;# MIM length below the PMOS taps, the rest rises over the vdda rail
 set line_pitch     2.0     ;# resistor lines
 set column_pitch   1.5     ;# metal3 columns from the resistor heads
 
 # Rows, left to right. Side -1 puts the drain on the left; a MIM gives its
-# top and bottom plates in the gate and source columns.
-#             device  model          w     l     gate        source  drain      side
+# top and bottom plates in the gate and source columns. The preamplifier and
+# the latch's input pair lie at the left end, below the load resistors' heads,
+# and the strobe delay at the right end, beyond the resistor lines, where its
+# tall MIM capacitor rises over the vdda rail left of the strap's landing.
+# Keep the input feeds near the left end: the cell is aligned on vdac, and
+# feeds further right push it past the ladder's lower edge.
+#             device  model          w     l     nf  gate        source  drain      side
 set nmos_row {
-              XMQ1    nfet_01v8      0.42  0.15  clk_b       pre1    gate1       1
-              XMP1    nfet_01v8      1     1     gate1       tail_p  pre1       -1
-              XMP2    nfet_01v8      1     1     gate2       tail_p  pre2        1
-              XMQ3    nfet_01v8      0.42  0.15  clk_b       pre2    gate2      -1
-              XMB1    nfet_01v8_lvt  0.42  0.15  connect     inp     plate1      1
               feed    inp
               feed    inn
-              XMA1    nfet_01v8_lvt  0.42  0.15  delay1_b    inn     plate1     -1
-              XMB3    nfet_01v8_lvt  0.42  0.15  vdda        inn     plate2      1
-              XMH1    nfet_01v8      0.42  0.15  hold        pre2    pre1        1
-              XML1    nfet_01v8      1     0.15  o2          x1      o1          1
-              XMN1    nfet_01v8      1     0.3   pre2        tail_n  x1         -1
-              XMN2    nfet_01v8      1     0.3   pre1        tail_n  x2          1
-              XML2    nfet_01v8      1     0.15  o1          x2      o2         -1
-              XMN0    nfet_01v8      0.42  1     strobe      vss     tail_n      1
-              XMP0    nfet_01v8      4     2     bias_tail   vss     tail_p      1
+              XMQ1    nfet_01v8      0.42  0.15  1   clk_b       pre1    gate1       1
+              XMP1    nfet_01v8      2     1     1   gate1       tail_p  pre1       -1
+              XMH1    nfet_01v8      0.42  0.15  1   hold        pre2    pre1       -1
+              XMP2    nfet_01v8      2     1     1   gate2       tail_p  pre2        1
+              XMQ3    nfet_01v8      0.42  0.15  1   clk_b       pre2    gate2      -1
+              XML1    nfet_01v8      1     0.15  1   o2          x1      o1          1
+              XMN1    nfet_01v8      1     0.3   1   pre2        tail_n  x1         -1
+              XMN2    nfet_01v8      1     0.3   1   pre1        tail_n  x2          1
+              XML2    nfet_01v8      1     0.15  1   o1          x2      o2         -1
+              XMN0    nfet_01v8      0.42  1     1   strobe      vss     tail_n      1
+              XMP0    nfet_01v8      4     2     2   bias_tail   vss     tail_p      1
+              XMB1    nfet_01v8_lvt  0.42  0.15  1   connect     inp     plate1      1
+              XMA1    nfet_01v8_lvt  0.42  0.15  1   delay1_b    inn     plate1     -1
+              XMB3    nfet_01v8_lvt  0.42  0.15  1   vdda        inn     plate2      1
               feed    vss
-              XMU1    nfet_01v8      0.42  0.15  o1          vss     o1_b        1
-              XMU3    nfet_01v8      1     0.15  o1_b        vss     set_b       1
-              XMU5    nfet_01v8      0.42  0.15  o2          vss     o2_b        1
-              XMU7    nfet_01v8      1     0.15  o2_b        vss     reset_b     1
-              XMS3    nfet_01v8      1     0.15  set_b       stack1  q           1
-              XMS4    nfet_01v8      1     0.15  q_b         vss     stack1      1
-              XMS7    nfet_01v8      1     0.15  reset_b     stack2  q_b         1
-              XMS8    nfet_01v8      1     0.15  q           vss     stack2      1
-              XMO1    nfet_01v8      1     0.15  q_b         vss     out         1
-              XMT5    nfet_01v8      1     0.15  strobe_b    vss     strobe      1
-              XMT1    nfet_01v8      1     0.15  clk_d       nand2   strobe_b    1
-              XMT2    nfet_01v8      1     0.15  delay3      vss     nand2       1
-              XMD15   nfet_01v8      0.42  0.15  delay3_b    vss     delay3      1
-              XMD13   nfet_01v8      0.42  0.5   delay_rc    vss     delay3_b    1
-              XMDR    nfet_01v8      0.42  0.15  clk_b       vss     delay_rc    1
-              XMJ5    nfet_01v8      0.42  0.15  hold_b      vss     hold        1
-              XMJ1    nfet_01v8      0.42  0.15  delay0      nand3   hold_b      1
-              XMJ2    nfet_01v8      0.42  0.15  amplify_b   vss     nand3       1
-              XMD9    nfet_01v8      0.42  0.5   amplify_rc  vss     amplify_b   1
-              XMK5    nfet_01v8      0.42  0.15  connect_b   vss     connect     1
-              XMK1    nfet_01v8      0.84  0.15  clk_d       nand1   connect_b   1
-              XMK2    nfet_01v8      0.84  0.15  delay1      vss     nand1       1
-              XMD7    nfet_01v8      0.42  0.5   delay1_b    vss     delay1      1
-              XMD5    nfet_01v8      0.42  0.5   delay0      vss     delay1_b    1
-              XMD3    nfet_01v8      0.42  0.5   delay0_b    vss     delay0      1
-              XMD1    nfet_01v8      0.42  0.5   clk_d       vss     delay0_b    1
-              XMC3    nfet_01v8      1     0.15  clk_b       vss     clk_d       1
-              XMC1    nfet_01v8      1     0.15  clk         vss     clk_b       1
+              XMU1    nfet_01v8      0.42  0.15  1   o1          vss     o1_b        1
+              XMU3    nfet_01v8      1     0.15  1   o1_b        vss     set_b       1
+              XMU5    nfet_01v8      0.42  0.15  1   o2          vss     o2_b        1
+              XMU7    nfet_01v8      1     0.15  1   o2_b        vss     reset_b     1
+              XMS3    nfet_01v8      1     0.15  1   set_b       stack1  q           1
+              XMS4    nfet_01v8      1     0.15  1   q_b         vss     stack1      1
+              XMS7    nfet_01v8      1     0.15  1   reset_b     stack2  q_b         1
+              XMS8    nfet_01v8      1     0.15  1   q           vss     stack2      1
+              XMO1    nfet_01v8      1     0.15  1   q_b         vss     out         1
+              XMT5    nfet_01v8      1     0.15  1   strobe_b    vss     strobe      1
+              XMT1    nfet_01v8      1     0.15  1   clk_d       nand2   strobe_b    1
+              XMT2    nfet_01v8      1     0.15  1   delay3      vss     nand2       1
+              XMJ5    nfet_01v8      0.42  0.15  1   hold_b      vss     hold        1
+              XMJ1    nfet_01v8      0.42  0.15  1   delay0      nand3   hold_b      1
+              XMJ2    nfet_01v8      0.42  0.15  1   amplify_b   vss     nand3       1
+              XMK5    nfet_01v8      0.42  0.15  1   connect_b   vss     connect     1
+              XMK1    nfet_01v8      0.84  0.15  1   clk_d       nand1   connect_b   1
+              XMK2    nfet_01v8      0.84  0.15  1   delay1      vss     nand1       1
+              XMD7    nfet_01v8      0.42  0.15  1   delay1_b    vss     delay1      1
+              XMD5    nfet_01v8      0.42  0.15  1   delay0      vss     delay1_b    1
+              XMD3    nfet_01v8      0.42  0.15  1   delay0_b    vss     delay0      1
+              XMD1    nfet_01v8      0.42  0.15  1   clk_d       vss     delay0_b    1
+              XMC3    nfet_01v8      1     0.15  1   clk_b       vss     clk_d       1
+              XMC1    nfet_01v8      1     0.15  1   clk         vss     clk_b       1
+              XMD9    nfet_01v8      0.42  0.5   1   amplify_rc  vss     amplify_b   1
+              XMD15   nfet_01v8      0.42  0.15  1   delay3_b    vss     delay3      1
+              XMD13   nfet_01v8      0.42  0.5   1   delay_rc    vss     delay3_b    1
+              XMDR    nfet_01v8      0.42  0.15  1   clk_b       vss     delay_rc    1
 }
 set pmos_row {
-              XCL1    cap_mim_m3_1   2.2   2.2   pre1        vss     -           1
-              XMQ2    pfet_01v8      0.42  0.15  clk_d       pre1    gate1       1
-              XMQ4    pfet_01v8      0.42  0.15  clk_d       pre2    gate2      -1
-              XCL2    cap_mim_m3_1   2.2   2.2   pre2        vss     -          -1
-              XMH2    pfet_01v8      0.42  0.15  hold_b      pre2    pre1        1
-              XCI1    cap_mim_m3_1   7     7     gate1       plate1  -           1
-              XCI2    cap_mim_m3_1   7     7     gate2       plate2  -           1
-              XMB2    pfet_01v8_lvt  0.42  0.35  connect_b   inp     plate1      1
-              XMA2    pfet_01v8_lvt  0.42  0.35  delay1      inn     plate1     -1
-              XMB4    pfet_01v8_lvt  0.42  0.35  vss         inn     plate2      1
+              XMQ2    pfet_01v8      0.42  0.15  1   clk_d       pre1    gate1       1
+              XCI1    cap_mim_m3_1   7     7     1   gate1       plate1  -          -1
+              XMQ4    pfet_01v8      0.42  0.15  1   clk_d       pre2    gate2       1
+              XCI2    cap_mim_m3_1   7     7     1   gate2       plate2  -          -1
+              XMH2    pfet_01v8      0.42  0.15  1   hold_b      pre2    pre1        1
+              XMR3    pfet_01v8      1     0.15  1   strobe      vdda    x1          1
+              XMR1    pfet_01v8      1     0.15  1   strobe      vdda    o1          1
+              XML3    pfet_01v8      2     0.15  1   o2          vdda    o1          1
+              XML4    pfet_01v8      2     0.15  1   o1          vdda    o2         -1
+              XMR2    pfet_01v8      1     0.15  1   strobe      vdda    o2         -1
+              XMR4    pfet_01v8      1     0.15  1   strobe      vdda    x2         -1
+              XMB2    pfet_01v8_lvt  0.42  0.35  1   connect_b   inp     plate1      1
+              XMA2    pfet_01v8_lvt  0.42  0.35  1   delay1      inn     plate1     -1
+              XMB4    pfet_01v8_lvt  0.42  0.35  1   vss         inn     plate2      1
               feed    vdda
-              XCB     cap_mim_m3_1   7     7     bias_tail   vss     -           1
-              XMR3    pfet_01v8      1     0.15  strobe      vdda    x1          1
-              XMR1    pfet_01v8      1     0.15  strobe      vdda    o1          1
-              XML3    pfet_01v8      2     0.15  o2          vdda    o1          1
-              XML4    pfet_01v8      2     0.15  o1          vdda    o2         -1
-              XMR2    pfet_01v8      1     0.15  strobe      vdda    o2         -1
-              XMR4    pfet_01v8      1     0.15  strobe      vdda    x2         -1
-              XMU2    pfet_01v8      0.42  0.15  o1          vdda    o1_b        1
-              XMU4    pfet_01v8      2     0.15  o1_b        vdda    set_b       1
-              XMU6    pfet_01v8      0.42  0.15  o2          vdda    o2_b        1
-              XMU8    pfet_01v8      2     0.15  o2_b        vdda    reset_b     1
-              XMS1    pfet_01v8      1     0.15  set_b       vdda    q           1
-              XMS2    pfet_01v8      1     0.15  q_b         vdda    q           1
-              XMS5    pfet_01v8      1     0.15  reset_b     vdda    q_b         1
-              XMS6    pfet_01v8      1     0.15  q           vdda    q_b         1
-              XMO2    pfet_01v8      2     0.15  q_b         vdda    out         1
-              XMT6    pfet_01v8      2     0.15  strobe_b    vdda    strobe      1
-              XMT3    pfet_01v8      1     0.15  clk_d       vdda    strobe_b    1
-              XMT4    pfet_01v8      1     0.15  delay3      vdda    strobe_b    1
-              XMD16   pfet_01v8      0.84  0.15  delay3_b    vdda    delay3      1
-              XMD14   pfet_01v8      0.42  0.5   delay_rc    vdda    delay3_b    1
-              XCD     cap_mim_m3_1   7     7     delay_rc    vss     -           1
-              XMJ6    pfet_01v8      0.84  0.15  hold_b      vdda    hold        1
-              XMJ3    pfet_01v8      0.42  0.15  delay0      vdda    hold_b      1
-              XMJ4    pfet_01v8      0.42  0.15  amplify_b   vdda    hold_b      1
-              XMD10   pfet_01v8      0.42  0.5   amplify_rc  vdda    amplify_b   1
-              XCA     cap_mim_m3_1   2.2   2.2   amplify_rc  vss     -           1
-              XMK6    pfet_01v8      0.84  0.15  connect_b   vdda    connect     1
-              XMK3    pfet_01v8      0.84  0.15  clk_d       vdda    connect_b   1
-              XMK4    pfet_01v8      0.84  0.15  delay1      vdda    connect_b   1
-              XMD8    pfet_01v8      0.42  0.5   delay1_b    vdda    delay1      1
-              XMD6    pfet_01v8      0.42  0.5   delay0      vdda    delay1_b    1
-              XMD4    pfet_01v8      0.42  0.5   delay0_b    vdda    delay0      1
-              XMD2    pfet_01v8      0.42  0.5   clk_d       vdda    delay0_b    1
-              XMC4    pfet_01v8      2     0.15  clk_b       vdda    clk_d       1
-              XMC2    pfet_01v8      2     0.15  clk         vdda    clk_b       1
+              XCB     cap_mim_m3_1   7     7     1   bias_tail   vss     -           1
+              XMU2    pfet_01v8      0.42  0.15  1   o1          vdda    o1_b        1
+              XMU4    pfet_01v8      2     0.15  1   o1_b        vdda    set_b       1
+              XMU6    pfet_01v8      0.42  0.15  1   o2          vdda    o2_b        1
+              XMU8    pfet_01v8      2     0.15  1   o2_b        vdda    reset_b     1
+              XMS1    pfet_01v8      1     0.15  1   set_b       vdda    q           1
+              XMS2    pfet_01v8      1     0.15  1   q_b         vdda    q           1
+              XMS5    pfet_01v8      1     0.15  1   reset_b     vdda    q_b         1
+              XMS6    pfet_01v8      1     0.15  1   q           vdda    q_b         1
+              XMO2    pfet_01v8      2     0.15  1   q_b         vdda    out         1
+              XMT6    pfet_01v8      2     0.15  1   strobe_b    vdda    strobe      1
+              XMT3    pfet_01v8      1     0.15  1   clk_d       vdda    strobe_b    1
+              XMT4    pfet_01v8      1     0.15  1   delay3      vdda    strobe_b    1
+              XMJ6    pfet_01v8      0.84  0.15  1   hold_b      vdda    hold        1
+              XMJ3    pfet_01v8      0.42  0.15  1   delay0      vdda    hold_b      1
+              XMJ4    pfet_01v8      0.42  0.15  1   amplify_b   vdda    hold_b      1
+              XMK6    pfet_01v8      0.84  0.15  1   connect_b   vdda    connect     1
+              XMK3    pfet_01v8      0.84  0.15  1   clk_d       vdda    connect_b   1
+              XMK4    pfet_01v8      0.84  0.15  1   delay1      vdda    connect_b   1
+              XMD8    pfet_01v8      0.42  0.15  1   delay1_b    vdda    delay1      1
+              XMD6    pfet_01v8      0.42  0.15  1   delay0      vdda    delay1_b    1
+              XMD4    pfet_01v8      0.42  0.15  1   delay0_b    vdda    delay0      1
+              XMD2    pfet_01v8      0.42  0.15  1   clk_d       vdda    delay0_b    1
+              XMC4    pfet_01v8      2     0.15  1   clk_b       vdda    clk_d       1
+              XMC2    pfet_01v8      2     0.15  1   clk         vdda    clk_b       1
+              XMD10   pfet_01v8      0.42  0.5   1   amplify_rc  vdda    amplify_b   1
+              XCA     cap_mim_m3_1   2.2   2.2   1   amplify_rc  vss     -           1
+              XMD16   pfet_01v8      0.84  0.15  1   delay3_b    vdda    delay3      1
+              XMD14   pfet_01v8      0.42  0.5   1   delay_rc    vdda    delay3_b    1
+              XCD     cap_mim_m3_1   9.4   9.4   1   delay_rc    vss     -           1
 }
 
-# Resistor lines, every head on a metal3 column beyond the rows. The load
-# resistors lie mirrored about their copy in the strobe delay, and the
-# amplify delay is folded in two halves joined on the left.
+# Resistor lines, heads on metal3 columns beyond the rows, vdda heads straight
+# down to the rail. The load resistors lie mirrored about their copy in the
+# strobe delay. XRL1 takes the far line, since its column is the inner one,
+# so that pre1 and pre2 get wires of one length. XRB's head drops onto the
+# top plate of XCB below it, and the amplify delay is folded in two halves
+# joined on the left, beyond the others' vdda heads.
 #            strip   l      left   line  left head   right head
 set strips {
-             XRL1    256    0      0     pre1        vdda
-             XRD     256    0      1     connect     delay_rc
-             XRL2    256    0      2     pre2        vdda
-             XRB     110    0      3     bias_tail   nbias
-             XRA_0   25     231    3     join        connect
-             XRA_1   25     231    4     join        amplify_rc
+             XRL1    149    0      2     pre1        vdda
+             XRD     149    0      1     connect     delay_rc
+             XRL2    149    0      0     pre2        vdda
+             XRB     110    74.5   3     bias_tail   nbias
+             XRA_0   25     190    2     join        connect
+             XRA_1   25     190    3     join        amplify_rc
 }
 
 # Channel tracks, bottom first. Nets on one track go left to right, and the
-# preamplifier's pairs keep free tracks round them.
+# preamplifier's pairs keep free tracks round them as far as the latch.
 set channel_tracks {
-    {tail_n stack1 nand2 nand3 nand1}
-    {tail_p stack2 out}
-    x1  x2  o1  o2
-    -  pre1  -  pre2  -  gate1  -  gate2  -
-    bias_tail  plate1  plate2  inp  inn  vss  vdda
-    {q_b delay0}  {q amplify_rc}  {reset_b delay_rc}  {o2_b delay3_b}
-    {set_b delay3}  {o1_b strobe_b}  {strobe amplify_b}  delay1  connect_b
-    {hold delay0_b}  delay1_b  {hold_b clk}  clk_d  clk_b  connect
+    {tail_n stack2 nand2 nand3 nand1}
+    {x1 stack1}
+    x2
+    o1
+    o2
+    -
+    pre2
+    -
+    {pre1 o2_b delay0}
+    {- delay1_b delay3_b}
+    {gate1 gate2 reset_b delay3}
+    {- vdda set_b out}
+    {tail_p connect_b clk}
+    {plate1 delay1}
+    {plate2 o1_b q_b amplify_b}
+    {inp q delay0_b}
+    {inn vss}
+    {bias_tail strobe_b amplify_rc}
+    strobe
+    {hold delay_rc}
+    hold_b
+    clk_b
+    clk_d
+    connect
 }
 
 # ---------------------------------------------------------------------------
@@ -587,16 +610,16 @@ set channel_tracks {
 # ---------------------------------------------------------------------------
 
 # Generated part of a row entry or strip, made once for each size
-proc part {model w l} {
+proc part {model w l {nf 1}} {
     global parts
-    if {![info exists parts($model,$w,$l)]} {
-        set parts($model,$w,$l) [switch -glob $model {
+    if {![info exists parts($model,$w,$l,$nf)]} {
+        set parts($model,$w,$l,$nf) [switch -glob $model {
             cap*    {generate $model w $w l $l}
             res*    {generate $model w $w l $l nx 1 guard 0}
-            default {generate $model w $w l $l nf 1 guard 1}
+            default {generate $model w $w l $l nf $nf guard 1}
         }]
     }
-    return $parts($model,$w,$l)
+    return $parts($model,$w,$l,$nf)
 }
 
 # Half size of a FET's tap ring
@@ -606,16 +629,16 @@ proc ring {cell axis} {
 
 # Room left and right of an entry's centre, and its depth from the taps
 proc extent {entry} {
-    global via_rise cap_clearance
-    lassign $entry name model w l gate source drain side
+    global via_rise cap_clearance cap_reach
+    lassign $entry name model w l nf gate source drain side
     if {$name eq "feed"} {
         return {0.5 0.5 0}
     }
-    set cell [part $model $w $l]
+    set cell [part $model $w $l $nf]
     if {$model eq "cap_mim_m3_1"} {
         set far   [expr {$w / 2.0 + 1.8}]
         set near  [expr {$w / 2.0 + 1.0}]
-        set depth [expr {$l + 0.2 + $cap_clearance}]
+        set depth [expr {min($l, $cap_reach) + 0.2 + $cap_clearance}]
     } else {
         set far   [expr {[ring $cell x] + 1.3}]
         set near  [expr {[ring $cell x] + 0.8}]
@@ -667,14 +690,16 @@ proc mos {kind name cell x side gate source drain} {
     }
 }
 
-# MIM with its top edge on the PMOS tap line; both plates stub down
+# MIM with its top edge on the PMOS tap line, or above it over the vdda rail
+# when longer than the reach; both plates stub down
 proc mim {name cell x side top bottom} {
-    global stubs pmos_taps
+    global stubs pmos_taps cap_reach plates
     set parameters [cellname list property $cell parameters]
     set w [dict get $parameters w]
     set l [dict get $parameters l]
-    set y [expr {$pmos_taps - $l / 2.0 - 0.2}]
+    set y [expr {$pmos_taps - min($l, $cap_reach) + $l / 2.0 - 0.2}]
     place $cell $name $x $y [expr {$side == 1 ? "" : "h"}]
+    set plates($name) [list [expr {$x - $side * 0.73}] $y [expr {$w / 2.0 - 0.2}]]
     lappend stubs [list $top    [expr {$x - $side * 0.73}]          $y metal4]
     lappend stubs [list $bottom [expr {$x + $side * ($w / 2.0 + 0.6)}] $y metal3]
 }
@@ -700,7 +725,7 @@ proc row {kind table} {
     global entry_gap nmos_taps pmos_taps
     set x 0.5
     foreach entry [split [string trim $table] \n] {
-        lassign $entry name model w l gate source drain side
+        lassign $entry name model w l nf gate source drain side
         lassign [extent $entry] left right
         set x [expr {$x + $left}]
         if {$name eq "feed"} {
@@ -708,7 +733,7 @@ proc row {kind table} {
         } elseif {$model eq "cap_mim_m3_1"} {
             mim $name [part $model $w $l] $x $side $gate $source
         } else {
-            mos $kind $name [part $model $w $l] $x $side $gate $source $drain
+            mos $kind $name [part $model $w $l $nf] $x $side $gate $source $drain
         }
         set x [expr {$x + $right + $entry_gap}]
     }
@@ -746,6 +771,21 @@ proc column {net head y x} {
     } else {
         lappend stubs [list $net $x $y metal3]
     }
+}
+
+# Head to the top plate of a MIM below, straight down on metal4
+proc plate_drop {head y x name} {
+    global plates
+    lassign $plates($name) centre bottom half
+    if {abs($x - $centre) > $half - 0.3} {
+        error "the head above $name misses its top plate"
+    }
+    rect metal2 [expr {min($head - 0.9, $x - 0.3)}] [expr {$y - 0.25}] \
+                [expr {max($head + 0.9, $x + 0.3)}] [expr {$y + 0.25}]
+    rect metal4 [expr {$x - 0.3}] $bottom [expr {$x + 0.3}] [expr {$y + 0.3}]
+    via metal3 $x $y 0.6 0.6
+    via via3 $x $y 0.4 0.4
+    via via2 $x $y 0.3 0.3
 }
 
 # Metal2 tracks, stubs ending on them
@@ -829,6 +869,10 @@ proc comparator {} {
 
     # resistor lines, columns outward from both ends
     set right [tcl::mathfunc::max {*}[lmap {name l left line first second} $strips {expr {$left + $l + 4.1}}]]
+    set top_line [expr {$lines + [tcl::mathfunc::max {*}[lmap {name l left line first second} $strips {set line}]] * $line_pitch}]
+    if {$right < $pmos_end + 1.0} {
+        error "resistor columns cross the PMOS row"
+    }
     set column(left) -1.0
     set column(right) [expr {$right + 1.0}]
     foreach {name l left line first second} $strips {
@@ -841,7 +885,13 @@ proc comparator {} {
                 }
                 nbias {
                     set comparator_pins(nbias) [list metal1 [expr {$head - 0.3}] $y [expr {$head + 0.3}] \
-                                                       [expr {$lines + 4 * $line_pitch + 1.0}]]
+                                                       [expr {$top_line + 1.0}]]
+                }
+                vdda {
+                    column $net $head $y [expr {$head + $sign * $column_pitch}]
+                }
+                bias_tail {
+                    plate_drop $head $y [expr {$head + $sign * $column_pitch}] XCB
                 }
                 default {
                     column $net $head $y $column($side)
@@ -856,7 +906,10 @@ proc comparator {} {
     # channel, rails and pins
     set start [expr {$column(left) + $column_pitch - 0.7}]
     set end [expr {$column(right) - $column_pitch + 0.7}]
-    set level [channel $channel_tracks [list clk $end out $end]]
+    # The tail's track reaches left over gate1's stubs as well, so that both
+    # gates cross it alike and a common-mode step on the tail reaches them equally.
+    set gate1_x [tcl::mathfunc::min {*}[lmap stub [lsearch -all -inline -index 0 $stubs gate1] {lindex $stub 1}]]
+    set level [channel $channel_tracks [list clk $end out $end tail_p $gate1_x]]
     pin vss  metal2 $start [lindex $vss_rail 0]  $end [lindex $vss_rail 1]
     pin vdda metal2 $start [lindex $vdda_rail 0] $end [lindex $vdda_rail 1]
     foreach net {clk out} {
@@ -915,7 +968,7 @@ proc sar_core {} {
     via via1 [expr {$edge + 3.6}] $vdac_y 0.3 0.3
 
     # vss bridges from the ladder's spine
-    foreach u {20 130 240} {
+    foreach u {20 110 200} {
         set y [expr {$y0 + $u}]
         rect metal3 [expr {$edge + 0.5}] [expr {$y - 1.0}] [expr {$x0 + [lindex $vss_rail 1]}] [expr {$y + 1.0}]
         via via2 [expr {$x0 + [mean $vss_rail]}] $y 0.6 1.6

@@ -249,7 +249,8 @@ def write_report(runs):
     lines = [
         "# Corner crossings",
         "",
-        f"Each block's shortest bench at the crossing corners, schematic, from {commit()}.",
+        f"Each block's shortest bench at the crossing corners, from {commit()}.",
+        "sar_core is simulated extracted from its layout, the other blocks from their schematics.",
         f"The configuration is {CROSSINGS_FILE}, which includes {CONFIGURATION}.",
         "Each line is reproduced from the project's root by its command.",
         "",

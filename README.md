@@ -16,8 +16,8 @@ ip/, and the SAR logic in rtl/.
 ```
             vtop                    ain              vdac
  en ─► bridge ──bp,bn──► gain_network + opamp ──► sar_core (dac, comparator) ◄── dac[9:0]
-         ▲                    ▲ ibias                     │ cmp        ▲ cmp_clk
-         │                  bias ◄── en                   ▼            │
+         ▲                    ▲ ibias              ▲      │ cmp        ▲ cmp_clk
+         │                  bias ◄── en ── nbias ──┘      ▼            │
         vdda                                          sar_logic ◄── clk, start, en ──► code[9:0], done
 ```
 
@@ -25,9 +25,9 @@ ip/, and the SAR logic in rtl/.
 |---|---|---|
 | bridge | ip/bridge.spice | PMOS switch and two half-bridges, 20 kOhm arms balanced near 68 C |
 | gain_network | ip/gain_network.spice | Gain of 11 in high_po, mid-scale divider, 1.5 pF MIM on the output |
-| opamp | ip/opamp.spice | Two-stage Miller op-amp, lvt PMOS input pair |
-| bias | ip/bias.spice | Beta multiplier, K = 4, with start-up and enable clamps |
-| sar_core | ip/sar_core.spice, ip/dac.spice, ip/comparator.spice | R-2R ladder on vdda with its switches; auto-zeroed preamplifier coupled through 10 fF, StrongARM and NAND latch |
+| opamp | ip/opamp.spice | Two-stage Miller op-amp, lvt PMOS input pair with cascodes |
+| bias | ip/bias.spice | Beta multiplier, K = 4, with start-up and enable clamps; gives ibias to the op-amp and nbias to the comparator |
+| sar_core | ip/sar_core.spice, ip/dac.spice, ip/comparator.spice | R-2R ladder on vdda with its switches; auto-zeroed preamplifier biased from nbias and coupled through 100 fF, StrongARM and NAND latch; drawn by layout/sar_core.tcl |
 | sar_logic | rtl/sar_logic.sv | SAR sequence, synthesised to sky130_fd_sc_hd by `make` |
 | tabard_therm | ip/tabard_therm.spice | Top cell |
 

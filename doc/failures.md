@@ -235,3 +235,78 @@ its fix, newest last.
 - Fix: loads of 140 kOhm with a 10 uA tail put the outputs 0.7 V below the
   supply at every corner, which also raises the gain to about 9 and shortens
   the time constant on the drawn wiring.
+
+## 22 Op-amp offset drift with mismatch
+
+- Symptom: with 10 fixed-seed samples at tt, the op-amp's input-referred
+  offset drift from 27 C to either end was 0.067 to 0.244 mV, four samples
+  above 0.15 mV; without mismatch it was 0.106 mV.
+- Cause: the kit's mismatch on these devices is a threshold shift only, so
+  the input pair's own mismatch gives a constant offset. The NMOS load
+  mirror's mismatch reaches the input scaled by gm3/gm1, about 1.0, a ratio
+  that falls as the load's gm/Id falls faster with temperature than the
+  pair's (0.058 mV sigma of drift from each load device at 16 by 2 um). The
+  finite gain of 76 dB added about 0.1 mV as the output moved from 0.32 to
+  1.17 V. Found by stepping each device's gate by 1 mV at -40, 27 and 125 C.
+- Fix: PMOS cascodes on the input pair, gated from the mirror node, which
+  hold both pair drains alike and raise A0 to 88 to 90 dB, and a 40 by 5 um
+  load mirror. Larger loads at L = 8 or lvt NMOS cascodes lowered the phase
+  margin to 55 to 56 deg and stretched the wake-up past 1 us, and were
+  dropped. The drift is now 0.014 to 0.075 mV over the same 10 samples, and
+  0.032 to 0.044 mV without mismatch at the three corners
+  (`signoff sim signoff/tabard_therm.toml front_end --corner tt`, schematic).
+
+## 23 Latch kickback read as ladder error
+
+- Symptom: after the comparator was resized, dac_settling gave 0.81 LSB at
+  tt and 1.02 LSB at ff_hot on the extracted core, with vdac flat at its
+  final value for the last 20 ns of every window.
+- Cause: the StrongARM's kickback moves vdac by about 3 LSB within 0.4 ns
+  of the strobe edge. The bench read vdac where the strobe crossed half the
+  supply, on that kick, and read the static levels at the nearest 0.25 ns
+  sample but the step windows interpolated, so a few tens of picoseconds
+  between the two readings showed as a settling error.
+- Fix: the bench reads vdac where the strobe leaves ground (2% of the
+  supply), the instant that the comparator's input is frozen, and reads the
+  static levels by the same interpolation as the windows. Read at 10% of the
+  supply the error was 0.0086 LSB at tt but the kick's start already put
+  vdac 0.3 LSB off in the last sample, so the printed settling time was the
+  whole window.
+
+## 24 Comparator timing on the drawn core
+
+- Symptom: on the extracted core the strobe came 36.1 ns after cmp_clk rose
+  at tt, against 22.6 ns on the schematic, and one conversion at 12 MHz at
+  tt gave code 385 with a code error of 6.73 LSB (conversion12 at a 0.1 ns
+  step cap, `make step-check`). At ss_cold the strobe came 50 ns after
+  cmp_clk, and the conversion at 125 C gave code 799 with a code error of
+  8.08 LSB: the latch had not always settled when clk rose.
+- Cause: the comparator is drawn as one row of 229 by 41.7 um, so its
+  timing nets carry 15 to 68 fF of wiring (clk_d 68 fF, connect 52 fF,
+  delay1 35 fF, delay_rc 34 fF). The release inverters, 0.42 by 0.5 um for
+  about 0.1 ns a stage, take 0.4 to 2.2 ns a stage on that load, so the
+  plates connect 7.2 ns after cmp_clk instead of 0.9 ns, and the strobe's
+  RC delay runs 15% longer.
+- Fix: release inverters of minimum size, and a strobe capacitor of 9.4 by
+  9.4 um (about 180 fF) that counts the drawn 34 fF. The strobe now comes
+  26.9 ns after cmp_clk at tt, 37.5 ns at ss_cold (36.9 ns at 125 C) and
+  21.2 ns at ff_hot, with the preamplifier's gain settled at 8.0 to 8.6
+  (`signoff sim signoff/tabard_therm.toml cmp_noise --corner CORNER`,
+  extracted core).
+
+## 25 Probes inside the drawn core
+
+- Symptom: on the extracted core, the conversion runs stopped at the gate
+  measures with "no such vector as 'v(xdut.xcore.xcomparator.gate1)'", and
+  the cmp_noise bench found no device xdut.xcomparator.xmq1.
+- Cause: the extracted sar_core is flat: its inner nets are named
+  xcomparator_NET and its devices are numbered anew. signoff renamed the
+  probes of xdut.xcomparator in a deck that places the core itself, but not
+  those of xdut.xcore.xcomparator, where the core sits inside the top cell,
+  and it renames no device.
+- Fix: the gate measures moved from bench/whole_circuit.spice into the two
+  conversion decks, under the extracted core's net names (a run with
+  --schematic needs the schematic's names there). The noise bench
+  runs through tabard/noise.py, which finds the three devices that it holds
+  and reads in the extracted netlist by their nets and renames them and the
+  probes (tests/test_noise.py).
