@@ -213,6 +213,8 @@ covers it now. Section 2 of the README gives the figures.
      - 41,316 points at a 0.1 ns step cap, 16 minutes a conversion and
        47 minutes of CI
      - condition
-     - a 0.5 ns step cap, adopted with the comparison of every
-       whole-circuit run of CI at both caps
-     - doc/failures.md, the CI time stated in the README
+     - a 0.5 ns step cap, adopted after every whole-circuit run of CI gave
+       the same code and code errors within 0.0002 LSB at both caps on the
+       extracted core; CI still took 43 minutes, held up by the
+       comparator's mismatch benches
+     - make step-check (README section 6), the CI time stated there

@@ -280,7 +280,8 @@ its fix, newest last.
   tt gave code 385 with a code error of 6.73 LSB (conversion12 at a 0.1 ns
   step cap, `make step-check`). At ss_cold the strobe came 50 ns after
   cmp_clk, and the conversion at 125 C gave code 799 with a code error of
-  8.08 LSB: the latch had not always settled when clk rose.
+  8.08 LSB, which points to decisions not finished when clk rose; the
+  waveforms were not traced.
 - Cause: the comparator is drawn as one row of 229 by 41.7 um, so its
   timing nets carry 15 to 68 fF of wiring (clk_d 68 fF, connect 52 fF,
   delay1 35 fF, delay_rc 34 fF). The release inverters, 0.42 by 0.5 um for
@@ -292,7 +293,10 @@ its fix, newest last.
   26.9 ns after cmp_clk at tt, 37.5 ns at ss_cold (36.9 ns at 125 C) and
   21.2 ns at ff_hot, with the preamplifier's gain settled at 8.0 to 8.6
   (`signoff sim signoff/tabard_therm.toml cmp_noise --corner CORNER`,
-  extracted core).
+  extracted core). The conversion at ss_cold and 125 C gives code 808 with
+  0.91 LSB, and the 12 MHz conversion at tt 0.26 LSB (`make step-check`).
+  At 12 MHz and ss_cold the code is still wrong (code 255, 67.4 LSB); that
+  stretch figure stays in signoff/pending.
 
 ## 25 Probes inside the drawn core
 
