@@ -66,14 +66,19 @@ the test or run that covers it now.
        ladder needs at ss
      - serious, stretch rows only
      - none in the binding design; the stretch rows are printed and gate
-       nothing (on the schematic, before the core is drawn, both were met
-       in the CI run of commit f030ce5: 0.959 us and 0.91 LSB)
+       nothing (on the schematic, before the core was drawn, both were met
+       in the CI run of commit f030ce5: 0.959 us and 0.91 LSB; with the
+       extracted core, in the CI run of commit abc1034, 0.959 us is met and
+       function_12mhz is missed at ss_cold with 67.4 LSB, which
+       signoff/pending holds)
      - conversion12 bench, stretch rows conversion_time_12mhz and
        function_12mhz
    * - Simulation time
      - a 10 ps step over a whole conversion takes about 25 minutes a run
      - condition
-     - TMAX of 100 ps, and the analog wakes with the clock idle
+     - TMAX of 100 ps in the block benches, and the analog wakes with the
+       clock idle; the whole-circuit runs later moved to a 0.5 ns cap (see
+       the run-time finding of section 3)
      - run time of the conversion bench, stated in the README
    * - Smaller points: slope near 2.8 LSB/C, ladder current, 50 fF on vdac
      - heads under 30% of the arm bring the slope near 2.6 LSB/C; the

@@ -16,7 +16,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from tabard.sweep import FIGURE, SPICEINIT
+from tabard.sweep import SPICEINIT, parse_figures
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "bench" / "cmp_noise.spice"
@@ -169,16 +169,12 @@ def bench():
     if errors:
         raise NoiseBenchError(f"{errors[0]} (see {folder / 'noise.log'})")
 
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            figures[match.group(1)] = match.group(2)
+    figures = parse_figures(result.stdout)
     missing = [name for name in NEEDED if name not in figures]
     if missing:
         raise NoiseBenchError(f"no {', '.join(missing)} in {folder / 'noise.log'}")
     for name, value in figures.items():
-        print(f"{name} = {value}")
+        print(f"{name} = {value:.6g}")
 
 
 def main():

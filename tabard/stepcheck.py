@@ -11,12 +11,13 @@ when both caps give the same code and code errors within 0.05 LSB.
 import argparse
 import concurrent.futures
 import os
-import re
 import subprocess
 import sys
 import time
 from dataclasses import dataclass
 from pathlib import Path
+
+from tabard.sweep import parse_figures
 
 ROOT = Path(__file__).resolve().parent.parent
 SIGNOFF = os.environ.get("SIGNOFF", "signoff")
@@ -30,7 +31,6 @@ CORNERS       = ("tt", "ss_cold", "ff_hot")
 TEMPERATURES  = (-40, 27, 125)
 ERROR_LSB     = 0.05
 
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 NEEDED = ("code", "code_error_lsb", "conv_time_us")
 
 
@@ -71,15 +71,6 @@ def planned_runs(corners):
     return runs
 
 
-def figures_of(log_text):
-    figures = {}
-    for line in log_text.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return figures
-
-
 def execute(run):
     started = time.monotonic()
     result = subprocess.run(run.command(), cwd=ROOT, capture_output=True, text=True)
@@ -88,7 +79,7 @@ def execute(run):
     if len(logs) != 1:
         raise StepCheckError(f"{run.name}: expected one run log, found {len(logs)} "
                              f"(signoff said: {result.stdout.strip()[-300:]})")
-    figures = figures_of(logs[0].read_text())
+    figures = parse_figures(logs[0].read_text())
     missing = [name for name in NEEDED if name not in figures]
     if missing:
         raise StepCheckError(f"{run.name}: no {', '.join(missing)} in {logs[0]}")

@@ -52,6 +52,6 @@ def test_command_names_temperature_and_cap():
 
 
 def test_garbled_log_gives_no_figures():
-    figures = stepcheck.figures_of("code = 39x2\ncode_error_lsb = \nconv_time_us 1.4\n")
+    figures = stepcheck.parse_figures("code = 39x2\ncode_error_lsb = \nconv_time_us 1.4\n")
     assert not {"code", "code_error_lsb", "conv_time_us"} & set(figures)
-    assert stepcheck.figures_of("  code = 392\n")["code"] == 392.0
+    assert stepcheck.parse_figures("  code = 392\n")["code"] == 392.0
