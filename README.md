@@ -37,7 +37,8 @@ and ip/dac.spice by ip/gen_dac.py; the other blocks are hand-written.
 The comparator departs from the plan's complementary StrongARM. Its input
 pairs had independent offsets whose share moved with the common mode, and
 the offset change over 0.3 to 1.35 V reached 13.6 mV over 10 mismatch
-samples (cmp_offset bench, tt, schematic, before the change). An auto-zeroed
+samples (cmp_offset bench, tt, schematic, run on the circuit before
+commit 859c432, which made the change). An auto-zeroed
 preamplifier now sits at one operating point whatever the common mode, ahead
 of a single NMOS StrongARM.
 
@@ -216,6 +217,11 @@ cmp_offset's 10 samples took 8 to 9 minutes and each of cmp_offset_drift's
 0.1 ns step on the extracted core, and they held the last 20 minutes with
 fewer cores busy. Shorter offset searches would bring CI under 30 minutes;
 that change, with its comparison, has not been made.
+
+The CI run of commit 2e21951, which changed only the figure parsing of the
+noise bench and of `make step-check` and the records, was run the same way
+and gave the same figures and verdicts (SIGNOFF PASS for sar_core, SIGNOFF
+OPEN for the channel) in 44 minutes.
 
 Outside CI, `make crossings CROSSING_JOBS=5` took 30 minutes and the mismatch
 sweep 31 minutes, run together on the eight cores after that CI run, and

@@ -314,3 +314,32 @@ its fix, newest last.
   runs through tabard/noise.py, which finds the three devices that it holds
   and reads in the extracted netlist by their nets and renames them and the
   probes (tests/test_noise.py).
+
+## 26 Noise bench on the extracted core
+
+- Symptom: on the extracted core the cmp_noise bench gave a coupling of
+  -4.3 and then 1.73 at tt, where a capacitive divider gives under 1, and at
+  ss_cold and 125 C it stopped with "the held auto-zero switch conducts
+  within the noise band" (5.1e-8 S against 1e-8 S).
+- Cause: the gains were read 0.1 ns before the strobe crossed half the
+  supply, already on the latch's kickback, and the gate difference also held
+  the difference that the auto-zero stores on the drawn, not quite symmetric
+  gates. At 125 C a switch held 0.35 V beyond its threshold still conducts
+  too much.
+- Fix: the bench reads the gains before the strobe leaves ground (2% of the
+  supply), from two runs with ain 1 mV above and 1 mV below vdac whose
+  difference cancels what is stored, and holds the switches 0.5 V beyond
+  their threshold; the gm check still holds the amplifying phase's operating
+  point to 2% of the auto-zero's. Coupling 0.74 and gain 8.6 at tt, and
+  4.7e-11 S on the held switch (`signoff sim signoff/tabard_therm.toml
+  cmp_noise --corner tt`, extracted core).
+
+## 27 Two layout builds at once
+
+- Symptom: `make sweep-mismatch`, started beside `make crossings`, failed
+  all four samples with "there is no file build/layout/sar_core.gds".
+- Cause: each target first runs `make layout`, which removes the GDS before
+  Magic writes it again, while signoff was reading it for the other target.
+- Fix: none in the Makefile. The two targets run one after the other, or the
+  second as its command without the layout step, as doc/crossings.md
+  records.
