@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 PYTHON   ?= python3
+PLOT_PYTHON ?= $(BUILD)/venv/bin/python
 YOSYS    ?= yosys
 SIGNOFF  ?= signoff
 BUILD    := build
@@ -11,7 +12,7 @@ CROSSING_JOBS ?= 2
 SWEEP_JOBS    ?= 2
 STEP_JOBS     ?= 6
 
-.PHONY: all logic convert code-map crossings sweep-mismatch step-check layout pytest signoff signoff-core signoff-channel test clean
+.PHONY: all logic convert code-map crossings sweep-mismatch step-check model-sweep plots flow layout pytest signoff signoff-core signoff-channel test clean
 
 all: logic
 
@@ -54,6 +55,20 @@ sweep-mismatch: logic layout
 # whole-circuit runs of CI at 0.1 ns and 0.5 ns step caps, build/step_check/step_check.md
 step-check: logic layout
 	SIGNOFF=$(SIGNOFF) $(PYTHON) -m tabard.stepcheck --jobs $(STEP_JOBS)
+
+# model at every corner over -40 to 125 C in 5 C steps, build/model_sweep/model_sweep.md,
+# and the transfer and error plots with the sweep's points of the last sign-off run
+model-sweep: logic layout
+	SIGNOFF=$(SIGNOFF) $(PYTHON) -m tabard.model --sweep
+	$(PLOT_PYTHON) doc/plots.py --transfer-only
+
+# datasheet plots in doc/, from build/signoff/tabard_therm and build/model_sweep
+plots:
+	$(PLOT_PYTHON) doc/plots.py
+
+# stock OpenROAD flow of the SAR logic, build/flow/
+flow:
+	bash flow/run.sh
 
 # ---------------------------------------------------------------------------
 # Layout

@@ -21,9 +21,10 @@ vground vss 0 0
 
 * At each die temperature the front end's operating point gives the code that
 * the channel converts, and a static code sets vdac there. Each run starts
-* settled in reset, strobes once and reads the decision.
+* settled in reset, strobes once and reads the decision. The operating point
+* is the settled reset, so cmp_clk can rise 2 ns into the run.
 .param bit9=0 bit8=0 bit7=0 bit6=0 bit5=0 bit4=0 bit3=0 bit2=0 bit1=0 bit0=0
-.param ain_level=0.9 strobe=20n edge=0.2n
+.param ain_level=0.9 strobe=2n edge=0.2n
 
 vd9 din9 0 {bit9*vdd}
 vd8 din8 0 {bit8*vdd}
@@ -85,11 +86,19 @@ cwire_vtop  vtop  vss 40f   $ estimated wire load
 xdut  vdda vss nbias ain d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 cmp_clk cmp vdac sar_core
 xload cmp vss vss vdda vdda cmp_b sky130_fd_sc_hd__inv_2
 
+* ---------------------------------------------------------------------------
+* Run and figures
+* ---------------------------------------------------------------------------
+
+* KLU takes 10 to 20% off the time a step takes on this netlist.
+.option klu
+
 .control
-save cmp vdac front_ain vdda
+save cmp vdac front_ain vdda xdut.xcomparator.o1 xdut.xcomparator.o2
 
 * 27 C first, the reference of the two ends
 set drift = 0
+set run_time = 0
 foreach temperature 27 -40 125
   let temperature_value = $temperature
   option temp = $&temperature_value
@@ -118,37 +127,110 @@ foreach temperature 27 -40 125
   option temp = $&temperature_value
   op
   let vdac_static = v(vdac)
+  let split = v(vdda) / 2
+  let rail_high = 0.9 * v(vdda)
+  let rail_low = 0.1 * v(vdda)
   set level = "$&vdac_static"
+  set split = "$&split"
+  set rail_high = "$&rail_high"
+  set rail_low = "$&rail_low"
   destroy all
 
-  * bisection on ain - vdac to 20 uV
-  set low = -40e-3
-  set high = 40e-3
-  repeat 12
-    let middle = ($low + $high) / 2
-    let ain_level = $level + middle
-    alterparam ain_level = $&ain_level
-    reset
-    option temp = $&temperature_value
-    tran 0.1n 90n 0 0.1n
-    let decision = v(cmp)[length(v(cmp)) - 1]
-    if decision > 0.9
-      set high = "$&middle"
-    else
-      set low = "$&middle"
+  * end of run at the latched decision
+  * A run stops once the StrongARM has split and cmp has followed (o1 low
+  * sets cmp high), 4 to 30 ns after the strobe; one not latched 100 ns
+  * after cmp_clk fails the bench. A reset clears these stops, so the
+  * trials alter vain instead.
+  stop when v(xdut.xcomparator.o1) lt $split when v(xdut.xcomparator.o2) gt $rail_high when v(cmp) gt $rail_high
+  stop when v(xdut.xcomparator.o2) lt $split when v(xdut.xcomparator.o1) gt $rail_high when v(cmp) lt $rail_low
+
+  * search window
+  * 27 C is searched over 10.24 mV about zero and the ends over 1.28 mV
+  * about it, beyond the 1.0 mV row. An offset at a window's edge is
+  * searched again over 40.96 mV. All three windows split into one grid of
+  * 40 uV.
+  if temperature_value = 27
+    set center = 0
+    set half = 10.24e-3
+    set steps = 9
+  else
+    set center = "$reference_low"
+    set half = 1.28e-3
+    set steps = 6
+  end
+
+  * bisection on ain - vdac
+  set searching = 1
+  while $searching = 1
+    let low = $center - $half
+    let high = $center + $half
+    set low = "$&low"
+    set high = "$&high"
+    set highs = 0
+    set trial = 0
+    while $trial lt $steps
+      let middle = ($low + $high) / 2
+      let ain_level = $level + middle
+      alter vain dc = $&ain_level
+
+      * A stopped run ends with "pause requested", or with "Too many
+      * iterations without convergence" left from the gmin stepping of its
+      * operating point; its points are valid either way.
+      tran 0.1n 102n 0 0.1n
+
+      let last = length(v(cmp)) - 1
+      let decision = v(cmp)[last]
+      let o1_end = v(xdut.xcomparator.o1)[last]
+      let o2_end = v(xdut.xcomparator.o2)[last]
+      set latched = 0
+      if o1_end lt $split and o2_end gt $rail_high and decision gt $rail_high
+        set latched = 1
+      end
+      if o2_end lt $split and o1_end gt $rail_high and decision lt $rail_low
+        set latched = 1
+      end
+      if $latched = 0
+        echo "cmp_offset_drift: no latched decision at $temperature C"
+        quit 1
+      end
+
+      let run_time = 1e9 * time[last]
+      if run_time gt $run_time
+        set run_time = "$&run_time"
+      end
+
+      if decision gt $split
+        set high = "$&middle"
+        let highs = $highs + 1
+        set highs = "$&highs"
+      else
+        set low = "$&middle"
+      end
+      let trial = $trial + 1
+      set trial = "$&trial"
+      destroy all
     end
-    destroy all
+
+    * offset at a window edge
+    set searching = 0
+    if $highs = 0 or $highs = $steps
+      if $half = 40.96e-3
+        echo "cmp_offset_drift: offset at $temperature C outside the search range"
+        quit 1
+      end
+      set center = 0
+      set half = 40.96e-3
+      set steps = 11
+      set searching = 1
+    end
   end
 
   let offset_at = 1e3 * ($low + $high) / 2
-  if abs(offset_at) > 39.9
-    echo "cmp_offset_drift: offset at $temperature C outside the search range"
-    quit 1
-  end
   echo "code_$label = $code"
   echo "offset_mv_$label = $&offset_at"
   if temperature_value = 27
     set reference = "$&offset_at"
+    set reference_low = "$low"
   end
   let change = abs(offset_at - $reference)
   if change > $drift
@@ -157,6 +239,8 @@ foreach temperature 27 -40 125
 end
 
 let offset_drift_mv = $drift
+let run_ns = $run_time
 echo "offset_drift_mv = $&offset_drift_mv"
+echo "run_ns = $&run_ns"
 .endc
 .end

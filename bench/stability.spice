@@ -65,6 +65,7 @@ let ti = (1 - i(vprobe)) / i(vprobe)
 let loop = (tv * ti - 1) / (tv + ti + 2)
 let loop_db = db(loop)
 let loop_deg = 180 / pi * cph(loop)
+wrdata loop_gain.txt loop_db loop_deg
 meas ac ugf when loop_db = 0
 meas ac phase_ugf find loop_deg at = ugf
 let pm_deg = 180 + phase_ugf

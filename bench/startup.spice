@@ -90,6 +90,7 @@ tran 1n 20u 0 1n
 * bias block supply currents, final values at the end of the window
 let current_ramp = -i(vbias_ramp)
 let current_step = -i(vbias_step)
+wrdata startup.txt current_ramp current_step
 let last = length(time) - 1
 let final_ramp = current_ramp[last]
 let final_step = current_step[last]

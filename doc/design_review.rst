@@ -138,9 +138,24 @@ the result.
      - serious
      - busy falls at e11, so a start sampled at e12 begins the next
        conversion
-     - back-to-back conversions at 12-cycle spacing in the SAR logic
-       testbench (tests/test_sar_logic.py); the logic bench around the model
-       carries the same case once it is built
+     - row logic_bench (bench/logic_tb.sv, sar_logic with the model's
+       analog part against the model's own sequence): five back-to-back
+       conversions with dones 12 cycles apart, a start at the done edge
+       (ignored as busy), a start held across done (two dones 12 cycles
+       apart) and a start held high; the same bench on the gate netlist in
+       tests/test_sar_logic.py
+   * - en falling in mid-conversion
+     - en drops while a trial is on the ladder, then rises again; a logic
+       that keeps its trial bits or releases start before its synchroniser
+       would begin a conversion with the analog still waking
+     - serious
+     - en clears dac, code, done and cmp_clk at once, and start is ignored
+       until en has passed the two-stage synchroniser
+     - row logic_bench: en dropped after each edge e0 to e11 of a
+       conversion in both clock phases, outputs checked clear within 1 ns,
+       no conversion through en low or the synchroniser, then a conversion
+       checked against the model; row logic_reset (bench/logic_reset_tb.sv):
+       no unknown output with the clock idle or running
 
 3 Findings on the first circuit
 ===============================
@@ -191,7 +206,8 @@ covers it now. Section 2 of the README gives the figures.
      - the logic raises cmp_clk only while a trial is on the ladder
        (cmp_clk = not clk and evaluate, evaluate set at the MSB load and
        cleared at done), ten pulses a conversion
-     - tests/sar_logic_tb.sv on the RTL and the gate netlist
+     - row logic_bench (bench/logic_tb.sv checks cmp_clk at every edge and
+       ten pulses a conversion), also on the gate netlist
        (tests/test_sar_logic.py); own row cmp_gate_margin (conversion bench:
        supply less the highest coupled gate from start to done)
    * - Comparator stays on with en low

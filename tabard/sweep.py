@@ -4,7 +4,8 @@
 """Whole-circuit conversions at several die temperatures.
 
 As the sweep bench (no arguments) it converts at -40, 27 and 125 C at the
-corner that signoff gives through $SIGNOFF_HEADER and $SIGNOFF_NETLIST.
+corner that signoff gives through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and
+runs the model there with parameters from its own block runs at that corner.
 With --map it converts at typical every 15 C and writes the code map, and
 with --convert it converts once at typical and 27 C.
 """
@@ -18,7 +19,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from tabard import codemap
+from tabard import codemap, model
 
 ROOT = Path(__file__).resolve().parent.parent
 SWEEP_TEMPERATURES = (-40.0, 27.0, 125.0)
@@ -113,9 +114,25 @@ def sweep_figures(results, code_map):
     }
 
 
+def temperature_label(temperature):
+    return {-40.0: "cold", 27.0: "room", 125.0: "hot"}[temperature]
+
+
+def agreement(results, model_results):
+    """Largest |model code - transistor code| over the sweep's temperatures."""
+    missing = [t for t in results if t not in model_results]
+    if missing:
+        raise SweepError(f"the model gave no code at {missing[0]:g} C")
+    return max(abs(model_results[t][0] - results[t]["code"]) for t in results)
+
+
 def bench_jobs():
-    """Conversions at once, one per temperature unless TABARD_SWEEP_JOBS says fewer."""
-    text = os.environ.get("TABARD_SWEEP_JOBS", str(len(SWEEP_TEMPERATURES)))
+    """Conversions at once, two unless TABARD_SWEEP_JOBS says otherwise.
+
+    A whole-circuit run takes about 1.5 GB, so three sweeps of three runs
+    each beside the other benches ran the machine out of memory.
+    """
+    text = os.environ.get("TABARD_SWEEP_JOBS", "2")
     try:
         jobs = int(text)
     except ValueError as error:
@@ -132,10 +149,24 @@ def bench():
         folder = Path(os.environ["SIGNOFF_DIR"])
     except KeyError as error:
         raise SweepError(f"{error.args[0]} is not set: run the sweep through signoff") from error
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        raise SweepError("SIGNOFF_VDD is not set to a number: run the sweep through signoff") from error
     code_map = codemap.load()
-    results = convert_all(header, netlist, SWEEP_TEMPERATURES, folder, bench_jobs())
+
+    # the model's block runs go beside the conversions
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        modelled = pool.submit(model.corner_model, header, netlist, folder / "model",
+                               SWEEP_TEMPERATURES, vdd)
+        results = convert_all(header, netlist, SWEEP_TEMPERATURES, folder, bench_jobs())
+        _, _, model_results = modelled.result()
+
     for name, value in sweep_figures(results, code_map).items():
         print(f"{name} = {value:.6g}")
+    for t in SWEEP_TEMPERATURES:
+        print(f"model_code_{temperature_label(t)} = {model_results[t][0]}")
+    print(f"model_agree_lsb = {agreement(results, model_results):.6g}")
 
 
 # ---------------------------------------------------------------------------
@@ -211,7 +242,7 @@ def main():
             convert_once()
         else:
             bench()
-    except (SweepError, codemap.MapError, OSError) as error:
+    except (SweepError, model.ModelError, codemap.MapError, OSError) as error:
         print(f"sweep: {error}", file=sys.stderr)
         return 1
     return 0

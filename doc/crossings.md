@@ -106,3 +106,104 @@ stays within 0.82 C at tt for the four seeds, against 3 C, and within the
 the correction takes out: the errors before it reach 7.6 C. The typical
 code map gives 181, 392 and 669 without mismatch (CI run of commit
 abc1034).
+
+## 4 Offset search
+
+The cmp_offset and cmp_offset_drift benches find the comparator's offset by
+bisection on ain - vdac. Each trial is one transient that starts from the
+operating point with the comparator in reset, strobes once and reads the
+decision on cmp. The searches were shortened at the same 0.1 ns step cap,
+and the table below lists what changed.
+
+| Item | Before | After |
+|---|---|---|
+| cmp_clk rises | 20 ns into the run | 2 ns into the run |
+| End of a run | 90 ns | at the latched decision, 102 ns at most |
+| Window of the reference (code 393, 27 C) | +/-40 mV, 12 steps | +/-10.24 mV, 9 steps |
+| Window of the other codes | +/-40 mV, 12 steps | +/-2.56 mV about the reference, 7 steps |
+| Window of the drift's ends | +/-40 mV, 12 steps | +/-1.28 mV about the reference, 6 steps |
+| Resolution | 19.5 uV | 40 uV, one grid for all windows |
+| Offset at a window's edge | fails the bench | searched again over +/-40.96 mV in 11 steps, and fails at that window's edge |
+| Between trials | reset, ain_level changed | vain altered, no reset |
+| Linear solver | Sparse 1.3 | KLU |
+| Transients a sample (cmp_offset, cmp_offset_drift) | 72, 36 | 44, 21 |
+
+A run ends on one of two ngspice stop conditions: o1 below half the supply
+with o2 and cmp above 90% of it, or the reverse with cmp below 10%, so it
+stops only once the StrongARM has split and cmp has followed. On 17-step
+searches at code 393 without mismatch, run to 100 ns with the former timing,
+the decision latched 4 to 15 ns after the internal strobe at tt, 5 to 17 ns
+at ss_cold and 7 to 22 ns at ff_hot, the longest for inputs within a
+microvolt of the offset, and in every trial the first point that met a stop
+condition held the decision that cmp held at 100 ns. In the drift bench at
+ss_cold, whose runs reach 125 C, the longest run ended 65 ns after cmp_clk,
+where the former runs read cmp 70 ns after it. A run that has not latched
+100 ns after cmp_clk fails the bench. The new figure run_ns is the longest
+run of a bench from its start. Copies of the decks under build/offset_speed/
+showed the failures on the schematic core: a run cut to 12 ns stopped both
+benches with "no latched decision", and an input moved by 50 mV stopped both
+with "outside the search range". With its input moved by 15 mV, cmp_offset
+searched again over the wide window and gave -15.02 mV at every code.
+
+Both benches ran before and after at tt without mismatch and with the
+10 fixed-seed mismatch samples of their rows, and at ss_cold and ff_hot
+without mismatch; sar_core was the netlist extracted from its layout in
+every run. The table below gives the row's figure of each run
+(offset_change_mv or offset_drift_mv) and the wall time of its ngspice run
+on one thread. The Command column gives the new run from the project's
+root. The former decks are those of commit 83c3fcd, copied to
+build/offset_speed/old_bench/ beside a link build/offset_speed/ip to ip/ so
+that their includes resolve, and each former run is the same command on
+build/offset_speed/old/tabard_therm_old.toml, a copy of
+signoff/tabard_therm.toml whose two benches point at those copies; the
+former samples ran without --samples 10, which is the rows' default.
+
+| Bench | Sample or corner | Figure before (mV) | Figure after (mV) | Run time before (s) | Run time after (s) | Command |
+|---|---|---|---|---|---|---|
+| cmp_offset | tt, no mismatch | 0.156 | 0.16 | 445 | 133 | `signoff sim signoff/tabard_therm.toml cmp_offset --corner tt --samples 0 -j 1` |
+| cmp_offset | tt, sample 1 | 0.352 | 0.36 | 412 | 110 | `signoff sim signoff/tabard_therm.toml cmp_offset --corner tt --samples 10 -j 1` |
+| cmp_offset | tt, sample 2 | 0.098 | 0.08 | 405 | 110 | `signoff sim signoff/tabard_therm.toml cmp_offset --corner tt --samples 10 -j 1` |
+| cmp_offset | tt, sample 3 | 0.137 | 0.12 | 410 | 129 | `signoff sim signoff/tabard_therm.toml cmp_offset --corner tt --samples 10 -j 1` |
+| cmp_offset | tt, sample 4 | 0.098 | 0.08 | 401 | 116 | `signoff sim signoff/tabard_therm.toml cmp_offset --corner tt --samples 10 -j 1` |
+| cmp_offset | tt, sample 5 | 0.234 | 0.20 | 412 | 121 | `signoff sim signoff/tabard_therm.toml cmp_offset --corner tt --samples 10 -j 1` |
+| cmp_offset | tt, sample 6 | 0.117 | 0.12 | 423 | 118 | `signoff sim signoff/tabard_therm.toml cmp_offset --corner tt --samples 10 -j 1` |
+| cmp_offset | tt, sample 7 | 0.215 | 0.20 | 400 | 164 | `signoff sim signoff/tabard_therm.toml cmp_offset --corner tt --samples 10 -j 1` |
+| cmp_offset | tt, sample 8 | 0.098 | 0.12 | 452 | 127 | `signoff sim signoff/tabard_therm.toml cmp_offset --corner tt --samples 10 -j 1` |
+| cmp_offset | tt, sample 9 | 0.254 | 0.28 | 579 | 122 | `signoff sim signoff/tabard_therm.toml cmp_offset --corner tt --samples 10 -j 1` |
+| cmp_offset | tt, sample 10 | 0.156 | 0.16 | 415 | 141 | `signoff sim signoff/tabard_therm.toml cmp_offset --corner tt --samples 10 -j 1` |
+| cmp_offset | ss_cold, no mismatch | 0.215 | 0.20 | 427 | 146 | `signoff sim signoff/tabard_therm.toml cmp_offset --corner ss_cold --samples 0 -j 1` |
+| cmp_offset | ff_hot, no mismatch | 0.039 | 0.04 | 440 | 114 | `signoff sim signoff/tabard_therm.toml cmp_offset --corner ff_hot --samples 0 -j 1` |
+| cmp_offset_drift | tt, no mismatch | 0.215 | 0.20 | 267 | 89 | `signoff sim signoff/tabard_therm.toml cmp_offset_drift --corner tt --samples 0 -j 1` |
+| cmp_offset_drift | tt, sample 1 | 0.645 | 0.64 | 261 | 77 | `signoff sim signoff/tabard_therm.toml cmp_offset_drift --corner tt --samples 10 -j 1` |
+| cmp_offset_drift | tt, sample 2 | 0.215 | 0.20 | 271 | 91 | `signoff sim signoff/tabard_therm.toml cmp_offset_drift --corner tt --samples 10 -j 1` |
+| cmp_offset_drift | tt, sample 3 | 0.273 | 0.28 | 269 | 80 | `signoff sim signoff/tabard_therm.toml cmp_offset_drift --corner tt --samples 10 -j 1` |
+| cmp_offset_drift | tt, sample 4 | 0.059 | 0.04 | 277 | 94 | `signoff sim signoff/tabard_therm.toml cmp_offset_drift --corner tt --samples 10 -j 1` |
+| cmp_offset_drift | tt, sample 5 | 0.430 | 0.44 | 249 | 67 | `signoff sim signoff/tabard_therm.toml cmp_offset_drift --corner tt --samples 10 -j 1` |
+| cmp_offset_drift | tt, sample 6 | 0.703 | 0.72 | 264 | 75 | `signoff sim signoff/tabard_therm.toml cmp_offset_drift --corner tt --samples 10 -j 1` |
+| cmp_offset_drift | tt, sample 7 | 0.703 | 0.68 | 271 | 89 | `signoff sim signoff/tabard_therm.toml cmp_offset_drift --corner tt --samples 10 -j 1` |
+| cmp_offset_drift | tt, sample 8 | 0.352 | 0.36 | 261 | 74 | `signoff sim signoff/tabard_therm.toml cmp_offset_drift --corner tt --samples 10 -j 1` |
+| cmp_offset_drift | tt, sample 9 | 0.391 | 0.36 | 269 | 87 | `signoff sim signoff/tabard_therm.toml cmp_offset_drift --corner tt --samples 10 -j 1` |
+| cmp_offset_drift | tt, sample 10 | 0.176 | 0.16 | 271 | 74 | `signoff sim signoff/tabard_therm.toml cmp_offset_drift --corner tt --samples 10 -j 1` |
+| cmp_offset_drift | ss_cold, no mismatch | 0.586 | 0.60 | 319 | 93 | `signoff sim signoff/tabard_therm.toml cmp_offset_drift --corner ss_cold --samples 0 -j 1` |
+| cmp_offset_drift | ff_hot, no mismatch | 0.195 | 0.16 | 322 | 66 | `signoff sim signoff/tabard_therm.toml cmp_offset_drift --corner ff_hot --samples 0 -j 1` |
+
+Every figure moved by less than one 40 uV step of the new search, at most
+35 uV, and the worst samples stayed the same: 0.36 mV at sample 1 against
+0.35 mV for the offset change over common mode, and 0.72 mV at sample 6
+against 0.70 mV at samples 6 and 7 for the drift. The per-code offsets at tt
+without mismatch also stayed within 40 uV of the former ones. The ten
+samples took 1258 s against 4309 s for cmp_offset (3.4 times less) and
+807 s against 2663 s for cmp_offset_drift (3.3 times less). Started
+together at tt without mismatch, while other work kept the load below one,
+the new decks took 133 s against 445 s and 89 s against 267 s. The other
+runs shared the eight cores with other simulations at loads of 2 to 21
+(cmp_offset samples 7 to 10 after the change ran beside a whole sign-off
+run), so a single time scatters by up to a third. No search needed the
+wide window.
+
+KLU alone moved two of the six per-code offsets of cmp_offset at tt by one
+40 uV step against the same deck on Sparse 1.3, with the same figure, and
+the drift at tt from 0.24 to 0.20 mV: a decision within some tens of
+microvolts of the offset follows the numerical path of its run. The step cap
+was therefore left at 0.1 ns. A cap of 0.2 ns took 242 time points against
+406 for one run at tt and about 30% less time, and was not compared further.

@@ -343,3 +343,53 @@ its fix, newest last.
 - Fix: none in the Makefile. The two targets run one after the other, or the
   second as its command without the layout step, as doc/crossings.md
   records.
+
+## 28 Offset search of one trial
+
+- Symptom: the first faster cmp_offset run printed offsets of -5.12 and
+  -20.48 mV, exactly at its window edges, and the first model block run
+  searched each temperature with one transient. ngspice logged "steps: no
+  such variable" and "Undefined number after command 'repeat', assume 1",
+  and went on to print figures.
+- Cause: ngspice reads a `repeat` count when it parses the enclosing block,
+  before the `set` inside that block has run.
+- Fix: both searches count their trials in a `while` loop.
+
+## 29 Stop conditions never met
+
+- Symptom: the first offset runs with `stop when` all ran their full length.
+- Cause: in control lines `<` and `>` redirect output (as in failure 6), and
+  `reset` clears stop conditions.
+- Fix: the stops use `lt` and `gt`, and the trials change the input source
+  with `alter` instead of `alterparam` and `reset`. A stopped run whose
+  operating point needed gmin stepping ends with "Too many iterations
+  without convergence" instead of "pause requested"; the decision and the
+  stop time are the same either way, and the decks say so.
+
+## 30 Model block file names cut at the dot
+
+- Symptom: the model bench found no front-end table, and the run folder held
+  a file named front_.
+- Cause: ngspice read `front_$step.txt` as the variable `step.txt`.
+- Fix: the table is written as `front_$step` through a variable of its own.
+
+## 31 Delay cells on the dac ports
+
+- Symptom: the stock flow left 0.12 ns of the dac bits' 3 ns budget at the
+  slow corner.
+- Cause: the flow buffered the ports with clkdlybuf4s15_1, a delay cell of
+  about 0.7 ns, and later resized some to dlymetal6s4s_1; the platform does
+  not exclude delay cells.
+- Fix: BUFFER_PORTS_ARGS gives buf_2, and the slack rose to 0.47 ns.
+
+## 32 Model bench started with its mismatch samples
+
+- Symptom: a check of the planted bridge fault and a first `make model-sweep`
+  ran for many minutes on a loaded machine, and corners were missing from
+  build/model_sweep.
+- Cause: `signoff sim` runs a row's mismatch samples unless given
+  `--samples 0`, so each call also started the 20 samples of
+  model_temp_error_mismatch; and each call empties its `--out` folder, so
+  three calls into one folder removed each other's corners.
+- Fix: `make model-sweep` makes one call for the three corners with
+  `--samples 0`, and keeps its log outside the run folder.
