@@ -29,6 +29,11 @@ rm -rf logs objects reports results flow.log timing.tcl timing.log
 # yosys-abc hangs where TMPDIR is long and TERM is unset or dumb.
 export TMPDIR=/tmp
 
+# Under `make signoff` the outer make's -j2 and output sync reach the flow
+# through MAKEFLAGS, and the flow's targets then race (no rule to make
+# 2_1_floorplan.sdc). The flow runs on its own.
+unset MAKEFLAGS MFLAGS MAKELEVEL
+
 if ! make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" \
         WORK_HOME="$work" finish > flow.log 2>&1; then
     tail -n 40 flow.log >&2

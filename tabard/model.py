@@ -30,7 +30,7 @@ BLOCKS_DECK = ROOT / "bench" / "model_blocks.spice"
 
 T_REF = 27.0
 BLOCK_TEMPERATURES = (27.0, -40.0, 125.0)       # comparator, 27 C first
-LADDER_TEMPERATURES = (-40.0, 125.0)
+LADDER_TEMPERATURES = (27.0,)
 FRONT_STEP = 55
 FRONT_TEMPERATURES = tuple(float(t) for t in range(-40, 126, FRONT_STEP))
 STEP_TEMPERATURES = tuple(float(t) for t in range(-40, 126, 5))
@@ -39,18 +39,18 @@ FRONT_COLUMNS = ("v(vdda)", "v(vss)", "v(vtop)", "v(bp)", "v(bn)", "v(sum_p)", "
 LADDER_CODES = (0, 1, 2, 4, 8, 16, 32, 64, 128, 256, 512)
 PROBE_STEP = 10e-3
 
-# Offset search on one 80 uV grid: ain - vdac over +-10.24 mV at 27 C, then
-# +-1.28 mV about that offset at the ends, and +-40.96 mV again where a
+# Offset search on one 160 uV grid: ain - vdac over +-10.24 mV at 27 C,
+# then +-1.28 mV about that offset at the ends, and +-40.96 mV again where a
 # result lands on a window's edge. Then the transient step cap, which gave
 # the same offsets as 0.1 ns at the three corners, and the length by which
 # the decision must have latched; each run stops at the latch, 25 to 65 ns
 # after cmp_clk rises at 2 ns.
 SEARCH_HALF = 10.24e-3
-SEARCH_STEPS = 8
+SEARCH_STEPS = 7
 TRACK_HALF = 1.28e-3
-TRACK_STEPS = 5
+TRACK_STEPS = 4
 WIDE_HALF = 40.96e-3
-WIDE_STEPS = 10
+WIDE_STEPS = 9
 SEARCH_STEP_CAP = "0.25n"
 SEARCH_STOP = "100n"
 
@@ -259,17 +259,13 @@ def fit_parameters(runs):
     parameters["OPAMP_VOS1"] = first
     parameters["OPAMP_VOS2"] = second
 
-    # ladder, each level linear in temperature
-    ends = numpy.array(LADDER_TEMPERATURES) - T_REF
-    zero = numpy.array([runs.ladder[(t, 0)] for t in LADDER_TEMPERATURES])
-    slope, constant = numpy.polyfit(ends, zero, 1)
-    parameters["LADDER_ZERO"] = constant
-    parameters["LADDER_ZERO_TC"] = slope
+    # Ladder levels at 27 C. Read at -40, 27 and 125 C at tt, the level of
+    # code 511 moved by 0.07 LSB at most, so their drift is left out.
+    zero = numpy.mean([runs.ladder[(t, 0)] for t in LADDER_TEMPERATURES])
+    parameters["LADDER_ZERO"] = zero
     for bit in range(9, -1, -1):
-        weight = numpy.array([runs.ladder[(t, 1 << bit)] for t in LADDER_TEMPERATURES]) - zero
-        slope, constant = numpy.polyfit(ends, weight, 1)
-        parameters[f"WEIGHT_{bit}"] = constant
-        parameters[f"WEIGHT_TC_{bit}"] = slope
+        parameters[f"WEIGHT_{bit}"] = numpy.mean(
+            [runs.ladder[(t, 1 << bit)] for t in LADDER_TEMPERATURES]) - zero
 
     # comparator offset through its three temperatures
     block = numpy.array(BLOCK_TEMPERATURES) - T_REF

@@ -113,8 +113,8 @@ def test_fit_of_ladder_and_comparator():
     parameters = model.fit_parameters(known_runs())
     assert parameters["WEIGHT_9"] == pytest.approx(0.5, rel=1e-9)
     assert parameters["WEIGHT_0"] == pytest.approx(1 / 1024, rel=1e-9)
-    assert parameters["WEIGHT_TC_9"] == pytest.approx(0.5e-5, rel=1e-6)
     assert parameters["LADDER_ZERO"] == pytest.approx(2e-6, rel=1e-6)
+    assert parameters["WEIGHT_8"] == pytest.approx(0.25, rel=1e-9)
     assert parameters["CMP_VOS0"] == pytest.approx(-1.0e-3, rel=1e-9)
     dt = numpy.array([-67.0, 98.0])
     found = parameters["CMP_VOS0"] + parameters["CMP_VOS1"] * dt + parameters["CMP_VOS2"] * dt ** 2

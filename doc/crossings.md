@@ -207,3 +207,74 @@ the drift at tt from 0.24 to 0.20 mV: a decision within some tens of
 microvolts of the offset follows the numerical path of its run. The step cap
 was therefore left at 0.1 ns. A cap of 0.2 ns took 242 time points against
 406 for one run at tt and about 30% less time, and was not compared further.
+
+## 5 Model search and ladder levels
+
+### 5.1 Model offset search
+
+The model bench finds the comparator's offset at 27, -40 and 125 C by the
+same kind of search: one transient a trial from the settled reset, stopped
+at the latched decision, with the input source altered between trials. Its
+windows lie on one 160 uV grid: +/-10.24 mV in 7 steps at 27 C, +/-1.28 mV
+about that offset in 4 steps at the ends, and +/-40.96 mV in 9 steps where a
+result lands on a window's edge. Its step cap of 0.25 ns was adopted after
+the comparison below, made while the grid was 80 uV (8, 5 and 10 steps): the
+model bench at the three corners without mismatch, once at 0.1 ns and once
+at 0.25 ns (`signoff sim signoff/tabard_therm.toml model --corner
+tt,ss_cold,ff_hot --samples 0 -j 3`, from two copies of the working tree
+before commit 3a8f9bf that differed in the step cap alone; they read the
+front end every 15 C, where the bench now reads it every 55 C). Every final
+window, hence every offset and every model figure, came out the same.
+
+| Corner | Offset at 27 C (mV) | At -40 C (mV) | At 125 C (mV) | Model error (C) | Run time 0.1 ns | Run time 0.25 ns |
+|---|---|---|---|---|---|---|
+| tt | -0.92 | -0.80 | -1.12 | 0.79 | 2 min 6 s for the three | 1 min 43 s for the three |
+| ss_cold | -0.52 | -0.72 | -1.12 | 0.62 | | |
+| ff_hot | -1.08 | -0.88 | -1.20 | 1.07 | | |
+
+The offsets are the centres of the final 80 uV windows, which were the same
+at both caps. The first model runs searched +/-8 mV at 27 C; sample 7 of the
+model's mismatch row put the offset at -8 mV, on that edge, which is why the
+wide window follows an edge result now.
+
+### 5.2 Ladder levels at DC
+
+The dnl bench read each code's ladder level in one 1.5 us transient at a
+0.1 ns step cap, 148 ns after the code was applied, which took about
+3 minutes a sample. It now takes each code's operating point, with the
+comparator in reset, in about 15 seconds. The table below compares the two
+on the 20 fixed-seed samples at tt: the transient figures from the sign-off
+run of the working tree before commit 3a8f9bf, the DC figures from
+`signoff sim signoff/tabard_therm.toml dnl --corner tt` on that commit.
+
+| Sample | Worst DNL, transient (LSB) | Worst DNL, DC (LSB) | Carry at the worst (DC) |
+|---|---|---|---|
+| 1 | 0.330 | 0.307 | bit 8 |
+| 2 | 0.401 | 0.450 | bit 9 |
+| 3 | 0.070 | 0.076 | bit 9 |
+| 4 | 0.151 | 0.200 | bit 9 |
+| 5 | 0.172 | 0.123 | bit 9 |
+| 6 | 0.211 | 0.165 | bit 9 |
+| 7 | 0.078 | 0.053 | bit 7 |
+| 8 | 0.221 | 0.173 | bit 9 |
+| 9 | 0.118 | 0.094 | bit 8 |
+| 10 | 0.300 | 0.250 | bit 9 |
+| 11 | 0.410 | 0.363 | bit 9 |
+| 12 | 0.234 | 0.287 | bit 9 |
+| 13 | 0.094 | 0.140 | bit 9 |
+| 14 | 0.348 | 0.300 | bit 9 |
+| 15 | 0.079 | 0.057 | bit 8 |
+| 16 | 0.303 | 0.282 | bit 8 |
+| 17 | 0.117 | 0.165 | bit 9 |
+| 18 | 0.170 | 0.125 | bit 9 |
+| 19 | 0.314 | 0.272 | bit 9 |
+| 20 | 0.044 | 0.092 | bit 9 |
+
+The two give the same pattern of carries, sample by sample, but the DC
+levels of the codes below a carry (63, 127, 255, 511) lie up to 20 uV higher
+than the transient's, while the codes at the carry agree, so the DC DNL is
+lower at the carries by 0.01 LSB into bit 6 and by up to 0.05 LSB into
+bit 9. The worst over the 20 samples moves from 0.41 to 0.45 LSB, against
+0.9. The DC operating point is the static level that the row asks for; the
+difference is taken to be what remains of the transient's settling and
+tolerance at 148 ns, and it was not traced further.

@@ -393,3 +393,14 @@ its fix, newest last.
   three calls into one folder removed each other's corners.
 - Fix: `make model-sweep` makes one call for the three corners with
   `--samples 0`, and keeps its log outside the run folder.
+
+## 33 Flow run under make
+
+- Symptom: in CI the flow bench failed with "No rule to make target
+  2_1_floorplan.sdc", while `bash flow/run.sh` alone and `signoff run`
+  alone routed the logic.
+- Cause: `make signoff` runs the two configurations with -j2 and output
+  sync, and MAKEFLAGS carried both into the stock flow's own make, whose
+  targets then raced.
+- Fix: flow/run.sh clears MAKEFLAGS, MFLAGS and MAKELEVEL before it calls
+  the flow.
