@@ -18,9 +18,7 @@ module model_tb;
     logic       done;
 
     // The run folder holds the fitted parameters and the conditions file.
-    tabard_therm_model #(
-`include "model_parameters.svh"
-    ) model (
+    tabard_therm_model model (
         .clk    (clk),
         .start  (start),
         .en     (en),
@@ -29,6 +27,8 @@ module model_tb;
         .code   (code),
         .done   (done)
     );
+
+`include "model_parameters.svh"
 
     always #(HALF) clk = ~clk;
 

@@ -312,7 +312,48 @@ def temperature_error(models, sweeps, code_map):
     save(figure, "temperature_error.png")
 
 
+def dnl_samples(root, samples):
+    """The DNL row's fixed-seed samples at tt, as a sign-off run leaves them."""
+    steps = []
+    for folder in samples:
+        try:
+            steps.append(dnl.carries(dnl.read_levels(folder / "vdac.txt")))
+        except dnl.DnlError as error:
+            raise PlotError(f"dnl in {shown(folder)}: {error}") from error
+
+    bound = limit("dnl", "max")
+    figure, axes = pyplot.subplots(figsize=FIGURE_SIZE)
+    for index, carries in enumerate(steps):
+        offset = (index - (len(steps) - 1) / 2) * 0.02
+        axes.plot([bit + offset for bit in dnl.CARRY_BITS],
+                  [carries[bit] for bit in dnl.CARRY_BITS],
+                  "o", markersize=3, color=COLOURS["tt"], alpha=0.7,
+                  label=f"tt, {len(steps)} samples" if index == 0 else None)
+    worst = max(dnl.worst(carries) for carries in steps)
+    for side in (bound, -bound):
+        axes.axhline(side, color="#808080", linestyle="--", linewidth=1.0)
+    axes.axhline(0, color="#000000", linewidth=0.6)
+    axes.text(5.55, bound + 0.04, "specification limit", fontsize=7, color="#606060")
+    axes.set_xticks(dnl.CARRY_BITS)
+    axes.set_xticklabels([f"{2 ** bit - 1} to {2 ** bit}" for bit in dnl.CARRY_BITS])
+    axes.set_xlabel("Carry (codes)")
+    axes.set_ylabel("DNL (LSB)")
+    span = 1.25 * max(bound, worst)
+    axes.set_ylim(-span, span)
+    axes.grid(True, axis="y", linewidth=0.4, alpha=0.5)
+    axes.legend(fontsize=7, loc="lower right", title=f"worst {worst:.3f} LSB", title_fontsize=7)
+    axes.set_title("Ladder DNL at the carries into bits 6 to 9, fixed-seed mismatch", fontsize=10)
+    caption(figure, [f"dnl bench ({common_source(samples)}), "
+                     f"{shown(samples[0].parent)}/tt_sample_1 to {len(samples)}"])
+    save(figure, "dnl.png")
+
+
 def dnl_bars(root):
+    samples = sorted((Path(root) / "spec" / "dnl").glob("tt_sample_*"),
+                     key=lambda folder: int(folder.name.rsplit("_", 1)[1]))
+    if samples and not (Path(root) / "spec" / "dnl" / "tt").is_dir():
+        return dnl_samples(root, samples)
+
     folders, steps = [], {}
     for corner in CORNERS:
         folder = run_folder(root, "dnl", corner)

@@ -197,58 +197,9 @@ endmodule
 // Same ports and timing as tabard_therm: start is sampled at edge 0, edge 1
 // loads the MSB trial, edges 2 to 11 take the decisions, edge 11 loads code
 // and raises done for one cycle. en clears the sequence at once and releases
-// it through two synchroniser stages.
+// it through two synchroniser stages. The analog part's parameters are set
+// on the instance analog, by defparam from a fitted set.
 module tabard_therm_model #(
-    parameter real R_HIGH_P27     = 19.886e3,
-    parameter real TC1_HIGH_P     = 0.3547e-3,
-    parameter real TC2_HIGH_P     = 0.854e-6,
-    parameter real R_GENERIC_P27  = 19.467e3,
-    parameter real TC1_GENERIC_P  = 0.8916e-3,
-    parameter real TC2_GENERIC_P  = 0.844e-6,
-    parameter real R_GENERIC_N27  = 19.467e3,
-    parameter real TC1_GENERIC_N  = 0.8916e-3,
-    parameter real TC2_GENERIC_N  = 0.844e-6,
-    parameter real R_HIGH_N27     = 19.886e3,
-    parameter real TC1_HIGH_N     = 0.3547e-3,
-    parameter real TC2_HIGH_N     = 0.854e-6,
-    parameter real TOP_RATIO      = 0.99913,
-    parameter real TOP_RATIO_TC   = 0.0,
-    parameter real R1_P27         = 49.938e3,
-    parameter real R1_N27         = 49.938e3,
-    parameter real R2_27          = 659.18e3,
-    parameter real R_DIV_TOP27    = 1.3184e6,
-    parameter real R_DIV_BOTTOM27 = 1.3184e6,
-    parameter real TC1_GAIN       = 0.4867e-3,
-    parameter real TC2_GAIN       = 1.172e-6,
-    parameter real OPAMP_VOS0     = -0.096e-3,
-    parameter real OPAMP_VOS1     = 0.0,
-    parameter real OPAMP_VOS2     = 0.0,
-    parameter real LADDER_ZERO    = 0.0,
-    parameter real LADDER_ZERO_TC = 0.0,
-    parameter real WEIGHT_9       = 512.0 / 1024.0,
-    parameter real WEIGHT_8       = 256.0 / 1024.0,
-    parameter real WEIGHT_7       = 128.0 / 1024.0,
-    parameter real WEIGHT_6       =  64.0 / 1024.0,
-    parameter real WEIGHT_5       =  32.0 / 1024.0,
-    parameter real WEIGHT_4       =  16.0 / 1024.0,
-    parameter real WEIGHT_3       =   8.0 / 1024.0,
-    parameter real WEIGHT_2       =   4.0 / 1024.0,
-    parameter real WEIGHT_1       =   2.0 / 1024.0,
-    parameter real WEIGHT_0       =   1.0 / 1024.0,
-    parameter real WEIGHT_TC_9    = 0.0,
-    parameter real WEIGHT_TC_8    = 0.0,
-    parameter real WEIGHT_TC_7    = 0.0,
-    parameter real WEIGHT_TC_6    = 0.0,
-    parameter real WEIGHT_TC_5    = 0.0,
-    parameter real WEIGHT_TC_4    = 0.0,
-    parameter real WEIGHT_TC_3    = 0.0,
-    parameter real WEIGHT_TC_2    = 0.0,
-    parameter real WEIGHT_TC_1    = 0.0,
-    parameter real WEIGHT_TC_0    = 0.0,
-    parameter real CMP_VOS0       = -0.91e-3,
-    parameter real CMP_VOS1       = 0.0,
-    parameter real CMP_VOS2       = 0.0,
-    parameter real STROBE_NS      = 27.0,
     parameter real CLOCK_TO_Q_NS  = 1.0
 ) (
     input  logic       clk,
@@ -268,27 +219,7 @@ module tabard_therm_model #(
     logic       cmp_clk;
     logic       cmp;
 
-    tabard_therm_analog #(
-        .R_HIGH_P27     (R_HIGH_P27),     .TC1_HIGH_P    (TC1_HIGH_P),    .TC2_HIGH_P    (TC2_HIGH_P),
-        .R_GENERIC_P27  (R_GENERIC_P27),  .TC1_GENERIC_P (TC1_GENERIC_P), .TC2_GENERIC_P (TC2_GENERIC_P),
-        .R_GENERIC_N27  (R_GENERIC_N27),  .TC1_GENERIC_N (TC1_GENERIC_N), .TC2_GENERIC_N (TC2_GENERIC_N),
-        .R_HIGH_N27     (R_HIGH_N27),     .TC1_HIGH_N    (TC1_HIGH_N),    .TC2_HIGH_N    (TC2_HIGH_N),
-        .TOP_RATIO      (TOP_RATIO),      .TOP_RATIO_TC  (TOP_RATIO_TC),
-        .R1_P27         (R1_P27),         .R1_N27        (R1_N27),        .R2_27         (R2_27),
-        .R_DIV_TOP27    (R_DIV_TOP27),    .R_DIV_BOTTOM27 (R_DIV_BOTTOM27),
-        .TC1_GAIN       (TC1_GAIN),       .TC2_GAIN      (TC2_GAIN),
-        .OPAMP_VOS0     (OPAMP_VOS0),     .OPAMP_VOS1    (OPAMP_VOS1),    .OPAMP_VOS2    (OPAMP_VOS2),
-        .LADDER_ZERO    (LADDER_ZERO),    .LADDER_ZERO_TC (LADDER_ZERO_TC),
-        .WEIGHT_9 (WEIGHT_9), .WEIGHT_8 (WEIGHT_8), .WEIGHT_7 (WEIGHT_7), .WEIGHT_6 (WEIGHT_6),
-        .WEIGHT_5 (WEIGHT_5), .WEIGHT_4 (WEIGHT_4), .WEIGHT_3 (WEIGHT_3), .WEIGHT_2 (WEIGHT_2),
-        .WEIGHT_1 (WEIGHT_1), .WEIGHT_0 (WEIGHT_0),
-        .WEIGHT_TC_9 (WEIGHT_TC_9), .WEIGHT_TC_8 (WEIGHT_TC_8), .WEIGHT_TC_7 (WEIGHT_TC_7),
-        .WEIGHT_TC_6 (WEIGHT_TC_6), .WEIGHT_TC_5 (WEIGHT_TC_5), .WEIGHT_TC_4 (WEIGHT_TC_4),
-        .WEIGHT_TC_3 (WEIGHT_TC_3), .WEIGHT_TC_2 (WEIGHT_TC_2), .WEIGHT_TC_1 (WEIGHT_TC_1),
-        .WEIGHT_TC_0 (WEIGHT_TC_0),
-        .CMP_VOS0       (CMP_VOS0),       .CMP_VOS1      (CMP_VOS1),      .CMP_VOS2      (CMP_VOS2),
-        .STROBE_NS      (STROBE_NS)
-    ) analog (
+    tabard_therm_analog analog (
         .temp_c  (temp_c),
         .vdd     (vdd),
         .en      (en),

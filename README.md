@@ -11,7 +11,8 @@ alone, and neither sheet resistance nor bias current enters it.
 ## 1 Block diagram
 
 The channel is built from the blocks below, one SPICE subcircuit each under
-ip/, and the SAR logic in rtl/.
+ip/, and the SAR logic in rtl/; its model and the logic's flow close the
+table.
 
 ```
             vtop                    ain              vdac
@@ -30,6 +31,8 @@ ip/, and the SAR logic in rtl/.
 | sar_core | ip/sar_core.spice, ip/dac.spice, ip/comparator.spice | R-2R ladder on vdda with its switches; auto-zeroed preamplifier biased from nbias and coupled through 100 fF, StrongARM and NAND latch; drawn by layout/sar_core.tcl |
 | sar_logic | rtl/sar_logic.sv | SAR sequence, synthesised to sky130_fd_sc_hd by `make` |
 | tabard_therm | ip/tabard_therm.spice | Top cell |
+| model | model/tabard_therm_model.sv | Real-number model of the channel in SystemVerilog, fitted by tabard/model.py to block runs at each corner |
+| flow | flow/ | Stock OpenROAD flow of the SAR logic on sky130hd, `bash flow/run.sh` |
 
 ip/bridge.spice and ip/gain_network.spice are typed out by ip/gen_networks.py,
 and ip/dac.spice by ip/gen_dac.py; the other blocks are hand-written.
@@ -44,57 +47,78 @@ of a single NMOS StrongARM.
 
 ## 2 Results
 
-The table below gives the worst figure of each row of the specification
-over the corners tt, ss_cold and ff_hot, from the CI run of commit abc1034
-(`bash .ci/run` from a clean clone with an empty HOME, which runs
-`signoff run signoff/tabard_therm.toml`). In every bench sar_core is the
-netlist extracted from its layout, with wiring capacitance only, and the
-other analog blocks are their schematics; signoff's table therefore says
-"met on the schematic", since the bridge, amplifier and bias are not drawn.
+The datasheet, doc/datasheet.md, describes the IP for its users: pins,
+operating conditions, characteristics, timing, the transfer with its
+one-point correction, noise, supply current, area and open items.
+
+The table below gives the worst figure of every row over the corners tt,
+ss_cold and ff_hot, from the CI run of commit bbb48d7 (`bash .ci/run` from
+a clean clone with an empty HOME, which runs
+`signoff run signoff/tabard_therm.toml`). The last column says what was
+simulated. In every bench that holds sar_core it is the netlist extracted
+from its layout, with wiring capacitance only, and the bridge, amplifier
+and bias are their schematics, which is why signoff's own table says "met
+on the schematic". The model rows come from the real-number model, fitted
+to the model bench's own block runs at each corner or mismatch sample; the
+logic rows from the RTL in Icarus and the routed logic of the stock flow.
 Each figure is reproduced by
 `signoff sim signoff/tabard_therm.toml BENCH --corner CORNER` with the bench
-and corner of its line.
+and corner of its line (add `--samples 0` to leave a row's mismatch samples
+out).
 
-| Row | Limit | Figure | Corner | Bench |
-|---|---|---|---|---|
-| conversion_time | at most 1.5 us | 1.438 us | ss_cold | conversion |
-| function_typical | at most 1.5 LSB | 0.27 LSB | tt | conversion |
-| function | at most 1.5 LSB | 0.56 LSB | ss_cold | conversion |
-| supply_current | at most 600 uA | 391 uA | tt | conversion |
-| temperature_error | within 3 C | 0.82 C | ff_hot | sweep |
-| slope | at least 2.5 LSB/C | 2.81 LSB/C | ss_cold | sweep |
-| code_low | at least 16 | 181 | tt | sweep |
-| code_high | at most 1007 | 808 | ss_cold | sweep |
-| dnl | at most 0.9 LSB | 0.41 LSB | tt, sample 11 of 20 | dnl |
-| phase_margin | at least 55 deg | 60.3 deg | ff_hot | stability |
-| startup | at most 10 us | 0.240 us | ss_cold | startup |
-| dac_settling (own row) | at most 0.25 LSB | 0.021 LSB | tt | dac_settling |
-| cmp_offset_cm (own row) | at most 2.0 mV | 0.35 mV | tt, sample 1 of 10 | cmp_offset |
-| cmp_gate_margin (own row) | at least 0 mV | 106 mV | ss_cold | conversion |
-| slope_local (own row) | at least 2.5 LSB/C | 2.61 LSB/C | ss_cold | sweep |
-| cmp_offset_drift (own row) | at most 1.0 mV | 0.70 mV | tt, sample 6 of 10 | cmp_offset_drift |
-| cmp_noise (own row, an estimate) | at most 1.0 mV rms | 0.74 mV | ff_hot | cmp_noise |
-| standby_current (own row) | at most 1 uA | 0.48 uA | tt | standby |
-| opamp_offset_drift (own row) | at most 0.15 mV | 0.075 mV | tt, sample 6 of 10 | front_end |
-| temperature_error_raw (printed only) | none | 54.4 C | ss_cold | sweep |
-| temperature_error_stretch (stretch) | within 1.5 C | 0.82 C | ff_hot | sweep |
-| conversion_time_12mhz (stretch) | at most 1.0 us | 0.959 us | ss_cold | conversion12 |
-| function_12mhz (stretch) | at most 1.5 LSB | 67.4 LSB, missed | ss_cold | conversion12 |
+| Row | Limit | Figure | Where | Bench | Source |
+|---|---|---|---|---|---|
+| conversion_time | at most 1.5 us | 1.438 us | ss_cold | conversion | whole circuit, extracted core |
+| function_typical | at most 1.5 LSB | 0.2661 LSB | tt | conversion | whole circuit, extracted core |
+| function | at most 1.5 LSB | 0.563 LSB | ss_cold | conversion | whole circuit, extracted core |
+| supply_current | at most 600 uA | 391.4 uA | tt | conversion | whole circuit, extracted core |
+| temperature_error | at most 3 C | 0.8191 C | ff_hot | sweep | whole circuit, extracted core |
+| slope | at least 2.5 LSB/C | 2.806 LSB/C | ss_cold | sweep | whole circuit, extracted core |
+| code_low | at least 16 LSB | 181 LSB | tt | sweep | whole circuit, extracted core |
+| code_high | at most 1007 LSB | 808 LSB | ss_cold | sweep | whole circuit, extracted core |
+| model_agreement | at most 2 LSB | 0 LSB | tt | sweep | model against the whole circuit, extracted core |
+| dnl | at most 0.9 LSB | 0.4498 LSB | tt sample 2 (of 20) | dnl | extracted core |
+| phase_margin | at least 55 deg | 60.28 deg | ff_hot | stability | schematic, extracted core as load |
+| startup | at most 10 us | 0.2401 us | ss_cold | startup | schematic |
+| logic_bench | at most 0  | 0 | tt | logic | RTL and model in Icarus |
+| logic_reset | at most 0  | 0 | tt | logic | RTL and model in Icarus |
+| setup_slack | at least 0 ns | 0.4706 ns | tt | flow | routed logic, OpenSTA |
+| hold_slack | at least 0 ns | 0.1192 ns | tt | flow | routed logic, OpenSTA |
+| route_violations | at most 0  | 0 | tt | flow | routed logic, OpenSTA |
+| temperature_error_raw (stretch) | none | 54.38 C | ss_cold | sweep | whole circuit, extracted core |
+| temperature_error_stretch (stretch) | at most 1.5 C | 0.8191 C | ff_hot | sweep | whole circuit, extracted core |
+| conversion_time_12mhz (stretch) | at most 1 us | 0.959 us | ss_cold | conversion12 | whole circuit, extracted core |
+| function_12mhz (stretch) | at most 1.5 LSB | 67.42 LSB | ss_cold | conversion12 | whole circuit, extracted core |
+| model_full_range (own row) | at least 2.5 LSB/C | 2.6 LSB/C | tt | model | model fitted to block runs (extracted core, schematic front end) |
+| model_temp_error_mismatch (own row) | at most 3 C | 0.9031 C | tt sample 3 (of 20) | model | model fitted to block runs (extracted core, schematic front end) |
+| dac_settling (own row) | at most 0.25 LSB | 0.0206 LSB | tt | dac_settling | extracted core |
+| cmp_offset_cm (own row) | at most 2 mV | 0.36 mV | tt sample 1 (of 10) | cmp_offset | extracted core |
+| cmp_gate_margin (own row) | at least 0 mV | 105.8 mV | ss_cold | conversion | whole circuit, extracted core |
+| slope_local (own row) | at least 2.5 LSB/C | 2.611 LSB/C | ss_cold | sweep | whole circuit, extracted core |
+| cmp_offset_drift (own row) | at most 1 mV | 0.72 mV | tt sample 6 (of 10) | cmp_offset_drift | extracted core, front end schematic |
+| cmp_noise (own row) | at most 1 mV | 0.7359 mV | ff_hot | cmp_noise | extracted core (.noise estimate) |
+| standby_current (own row) | at most 1 uA | 0.4813 uA | tt | standby | whole circuit, extracted core |
+| opamp_offset_drift (own row) | at most 0.15 mV | 0.07547 mV | tt sample 6 (of 10) | front_end | schematic, extracted core as load |
 
-The rows model_agreement, logic_bench, logic_reset, setup_slack, hold_slack
-and route_violations are not measured yet, since the real-number model, the
-logic bench and the logic's OpenROAD flow are not built; they stand in
-signoff/pending with that reason. The verdict of that run is SIGNOFF OPEN.
-The stretch row function_12mhz is missed at ss_cold (code 255 where 322 is
-right), while tt and ff_hot give 0.26 and 0.25 LSB; signoff/pending holds
-it with its figure, and its cause is not traced yet.
+The verdict of that run is SIGNOFF PASS for both configurations: every
+binding row is met. The stretch row function_12mhz, which gates nothing, is
+missed at ss_cold (code 255 where 322 is right, while tt and ff_hot give
+0.26 and 0.25 LSB); signoff/pending keeps it with its figure, and its cause
+is not traced yet.
 
 In the same run the comparator's strobe came 26.9, 37.5 and 21.2 ns after
 cmp_clk rose at tt, ss_cold and ff_hot, with the preamplifier's gain at 8.6,
 8.6 and 8.3 (cmp_noise bench), and the whole channel drew 313 uA at ss_cold
 and 924 uA at ff_hot while converting (conversion bench; the row holds at tt
-only). Sections 2 and 3 of doc/crossings.md give the blocks' benches at the
-corner crossings and the sweep with mismatch.
+only). The model agreed with the transistors' codes exactly at -40, 27 and
+125 C at all three corners, and the planted faults were all caught: the
+Miller capacitor at a tenth (phase_margin), the bridge's second half drawn
+like the first (model_full_range: the model's slope fell to 0), the logic
+that keeps a trial bit (logic_bench) and, in signoff/sar_core.toml, the
+missing via of the MSB leg (LVS). Sections 2 to 5 of doc/crossings.md give
+the blocks' benches at the corner crossings, the sweep with mismatch, its
+comparison with the model's mismatch row, and the comparisons behind the
+offset searches and the ladder levels at DC.
 
 The cmp_noise figure is an estimate: the noise frozen on the coupling
 capacitors when the auto-zero opens, from a .noise analysis in the auto-zero
@@ -158,7 +182,18 @@ what these need first and prints the open items of signoff/pending.
 the code map tabard/code_map.json. Outside CI, `make crossings`,
 `make sweep-mismatch` and `make step-check` run the corner crossings, the
 whole-circuit sweep with mismatch and the step cap comparison of section 6;
-doc/crossings.md gives their results.
+doc/crossings.md gives their results. `make model-sweep` runs the model
+bench at the three corners and writes build/model_sweep/model_sweep.md, the
+model's code and corrected error every 5 C, and `make plots` draws the
+datasheet's plots into doc/ from the last `signoff run` under
+build/signoff/tabard_therm (it needs matplotlib: `build/venv/bin/pip install
+-r doc/requirements.txt`). `make flow` runs the stock OpenROAD flow of the
+SAR logic alone into build/flow/.
+
+The tools that CI checks for are ngspice, Yosys, Icarus Verilog, Magic,
+netgen, KLayout, OpenROAD with OpenROAD-flow-scripts in $FLOW_HOME
+(/opt/orfs/flow when unset), the SKY130 kit under $PDK_ROOT, and
+`signoff`.
 
 ## 5 Sign-off
 
@@ -205,24 +240,27 @@ One conversion at tt and 27 C on the extracted core thus took 9.7 minutes at
 0.5 ns and 20.1 minutes at 0.1 ns on one thread, with other runs sharing the
 eight cores.
 
-The CI run of commit abc1034, from a fresh clone in a temporary folder with
-an empty HOME, with nothing else running on the eight cores, took 43 minutes
-against an aim of 30 and gave the figures of sections 2 and 3. The two
-sign-off configurations run side by side, and signoff/sar_core.toml was done
-in about 11 minutes. Of signoff/tabard_therm.toml's 42 minutes, the
-conversions and the sweeps (twelve whole-circuit runs) were done 14 minutes
-in, and the three conversion12 runs 23 minutes in. The comparator's mismatch benches ran last: each of
-cmp_offset's 10 samples took 8 to 9 minutes and each of cmp_offset_drift's
-5 to 6 minutes, since both search the offset with many short transients at a
-0.1 ns step on the extracted core, and they held the last 20 minutes with
-fewer cores busy. Shorter offset searches would bring CI under 30 minutes;
-that change, with its comparison, has not been made.
+The comparator's offset searches (cmp_offset, cmp_offset_drift and the
+model bench) stop each trial at the latched decision and search narrow
+windows, at the same figures: section 4 of doc/crossings.md gives the
+comparison, 3.4 and 3.3 times faster per sample. The model bench's search
+runs at a 0.25 ns step cap, and the dnl bench reads its levels at DC;
+section 5 of doc/crossings.md gives both comparisons. The sweep converts two
+temperatures at a time beside its model runs, since a whole-circuit run
+takes about 1.5 GB and three sweeps of three runs each, beside the other
+benches, ran the machine out of memory once (an ngspice run was killed).
 
-The CI run of commit 2e21951, which changed only the figure parsing of the
-noise bench and of `make step-check` and the records, was run the same way
-and gave the same figures and verdicts (SIGNOFF PASS for sar_core, SIGNOFF
-OPEN for the channel) in 44 minutes.
+The CI run of commit bbb48d7, from a fresh clone in a temporary folder
+with an empty HOME and nothing else running on the eight cores, took
+27 minutes 39 seconds and gave the figures of section 2. The two sign-off
+configurations run side by side; signoff/sar_core.toml was done in about
+9 minutes. Of signoff/tabard_therm.toml's 27 minutes, its rows took
+25.5 minutes and its three planted faults 2 minutes. The run before it, of
+commit 3a8f9bf, took 29 minutes 9 seconds and failed the flow's three rows
+(Tabard-therm design failures, section 33).
 
 Outside CI, `make crossings CROSSING_JOBS=5` took 30 minutes and the mismatch
-sweep 31 minutes, run together on the eight cores after that CI run, and
-`make step-check` took 59 minutes with six jobs.
+sweep 31 minutes, run together on the eight cores after the CI run of commit
+abc1034, and `make step-check` took 59 minutes with six jobs; they have not
+been run again since. `make model-sweep` took 1 minute 13 seconds on
+commit bbb48d7.

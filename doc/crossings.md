@@ -278,3 +278,47 @@ bit 9. The worst over the 20 samples moves from 0.41 to 0.45 LSB, against
 0.9. The DC operating point is the static level that the row asks for; the
 difference is taken to be what remains of the transient's settling and
 tolerance at 148 ns, and it was not traced further.
+
+### 5.3 Whole loop with mismatch: model and transistors
+
+The model bench's row model_temp_error_mismatch runs the whole loop with
+mismatch through the model: each of its 20 fixed-seed samples at tt gives
+its own block runs (the front end over temperature, the ladder's levels and
+the comparator's offset at -40, 27 and 125 C), and the model fitted to them
+converts every 5 C, corrected at 27 C through the committed code map. The
+table below is from the CI run of commit bbb48d7.
+
+| Sample | Model code at -40 C | At 125 C | Comparator offset at 27 C (mV) | Op-amp offset at 27 C (mV) | Error after correction (C) |
+|---|---|---|---|---|---|
+| 1 | 188 | 678 | 1.68 | -1.03 | 0.68 |
+| 2 | 176 | 663 | -2.48 | -0.21 | 0.65 |
+| 3 | 186 | 675 | 1.52 | 0.15 | 0.90 |
+| 4 | 191 | 679 | -1.04 | -1.76 | 0.70 |
+| 5 | 205 | 693 | -0.88 | -1.88 | 0.65 |
+| 6 | 176 | 663 | -4.72 | 0.23 | 0.42 |
+| 7 | 199 | 687 | -8.40 | -0.28 | 0.65 |
+| 8 | 190 | 677 | -2.16 | 0.31 | 0.54 |
+| 9 | 182 | 669 | -2.32 | 0.12 | 0.62 |
+| 10 | 200 | 687 | -0.56 | -1.86 | 0.65 |
+| 11 | 171 | 658 | -0.88 | -0.06 | 0.39 |
+| 12 | 187 | 674 | 2.80 | -0.23 | 0.70 |
+| 13 | 174 | 662 | 1.84 | 1.48 | 0.70 |
+| 14 | 200 | 686 | -2.16 | 0.29 | 0.32 |
+| 15 | 190 | 677 | 1.04 | -0.74 | 0.54 |
+| 16 | 189 | 677 | 0.24 | -1.82 | 0.42 |
+| 17 | 171 | 659 | 1.84 | 0.26 | 0.79 |
+| 18 | 177 | 666 | -0.72 | -1.15 | 0.79 |
+| 19 | 186 | 674 | -1.52 | 0.12 | 0.79 |
+| 20 | 176 | 664 | -4.24 | 1.16 | 0.70 |
+
+Over the 20 samples the error after the correction stays within 0.90 C
+every 5 C, against 3 C, while mismatch moves the code at -40 C from 171 to
+205 and the comparator's offset from -8.4 to +2.8 mV. The transistor-level
+sweep of section 3 gave 0.44 to 0.82 C at -40, 27 and 125 C for its four
+seeds, with codes at -40 C from 159 to 200. The two agree in spread. Their
+samples are not the same circuits: signoff numbers the samples alike, but
+the model bench's deck places its blocks apart from the top cell, so the
+same seed draws other mismatch, and the two are compared as distributions
+only. Most of the model's error is the code map's own curvature, which
+gives 0.79 C without mismatch, so the correction leaves little of the
+mismatch behind.
