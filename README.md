@@ -47,7 +47,7 @@ of a single NMOS StrongARM.
 
 ## 2 Results
 
-The datasheet, doc/datasheet.md, describes the IP for its users: pins,
+The datasheet, [doc/datasheet.md](doc/datasheet.md), describes the IP for its users: pins,
 operating conditions, characteristics, timing, the transfer with its
 one-point correction, noise, supply current, area and open items.
 
@@ -257,7 +257,10 @@ configurations run side by side; signoff/sar_core.toml was done in about
 9 minutes. Of signoff/tabard_therm.toml's 27 minutes, its rows took
 25.5 minutes and its three planted faults 2 minutes. The run before it, of
 commit 3a8f9bf, took 29 minutes 9 seconds and failed the flow's three rows
-(Tabard-therm design failures, section 33).
+(Tabard-therm design failures, section 33). The CI run of commit 619f302,
+which changed the model's parameter passing and the records, was run the
+same way and gave the same table of section 2 and SIGNOFF PASS for both
+configurations in 27 minutes 48 seconds.
 
 Outside CI, `make crossings CROSSING_JOBS=5` took 30 minutes and the mismatch
 sweep 31 minutes, run together on the eight cores after the CI run of commit
