@@ -312,6 +312,21 @@ def temperature_error(models, sweeps, code_map):
     save(figure, "temperature_error.png")
 
 
+def carry_axes(axes, bound, worst):
+    """Limits, carries and scale of a DNL plot."""
+    for side in (bound, -bound):
+        axes.axhline(side, color="#808080", linestyle="--", linewidth=1.0)
+    axes.axhline(0, color="#000000", linewidth=0.6)
+    axes.text(5.55, bound + 0.04, "specification limit", fontsize=7, color="#606060")
+    axes.set_xticks(dnl.CARRY_BITS)
+    axes.set_xticklabels([f"{2 ** bit - 1} to {2 ** bit}" for bit in dnl.CARRY_BITS])
+    axes.set_xlabel("Carry (codes)")
+    axes.set_ylabel("DNL (LSB)")
+    span = 1.25 * max(bound, worst)
+    axes.set_ylim(-span, span)
+    axes.grid(True, axis="y", linewidth=0.4, alpha=0.5)
+
+
 def dnl_samples(root, samples):
     """The DNL row's fixed-seed samples at tt, as a sign-off run leaves them."""
     steps = []
@@ -330,17 +345,7 @@ def dnl_samples(root, samples):
                   "o", markersize=3, color=COLOURS["tt"], alpha=0.7,
                   label=f"tt, {len(steps)} samples" if index == 0 else None)
     worst = max(dnl.worst(carries) for carries in steps)
-    for side in (bound, -bound):
-        axes.axhline(side, color="#808080", linestyle="--", linewidth=1.0)
-    axes.axhline(0, color="#000000", linewidth=0.6)
-    axes.text(5.55, bound + 0.04, "specification limit", fontsize=7, color="#606060")
-    axes.set_xticks(dnl.CARRY_BITS)
-    axes.set_xticklabels([f"{2 ** bit - 1} to {2 ** bit}" for bit in dnl.CARRY_BITS])
-    axes.set_xlabel("Carry (codes)")
-    axes.set_ylabel("DNL (LSB)")
-    span = 1.25 * max(bound, worst)
-    axes.set_ylim(-span, span)
-    axes.grid(True, axis="y", linewidth=0.4, alpha=0.5)
+    carry_axes(axes, bound, worst)
     axes.legend(fontsize=7, loc="lower right", title=f"worst {worst:.3f} LSB", title_fontsize=7)
     axes.set_title("Ladder DNL at the carries into bits 6 to 9, fixed-seed mismatch", fontsize=10)
     caption(figure, [f"dnl bench ({common_source(samples)}), "
@@ -371,17 +376,7 @@ def dnl_bars(root):
         values = [steps[corner][bit] for bit in dnl.CARRY_BITS]
         axes.bar(positions, values, width, color=COLOURS[corner],
                  label=f"{corner}, worst {dnl.worst(steps[corner]):.3f} LSB")
-    for side in (bound, -bound):
-        axes.axhline(side, color="#808080", linestyle="--", linewidth=1.0)
-    axes.axhline(0, color="#000000", linewidth=0.6)
-    axes.text(5.55, bound + 0.04, "specification limit", fontsize=7, color="#606060")
-    axes.set_xticks(dnl.CARRY_BITS)
-    axes.set_xticklabels([f"{2 ** bit - 1} to {2 ** bit}" for bit in dnl.CARRY_BITS])
-    axes.set_xlabel("Carry (codes)")
-    axes.set_ylabel("DNL (LSB)")
-    span = 1.25 * max(bound, *(dnl.worst(steps[corner]) for corner in CORNERS))
-    axes.set_ylim(-span, span)
-    axes.grid(True, axis="y", linewidth=0.4, alpha=0.5)
+    carry_axes(axes, bound, max(dnl.worst(steps[corner]) for corner in CORNERS))
     axes.legend(fontsize=7, loc="lower right")
     axes.set_title("Ladder DNL at the carries into bits 6 to 9", fontsize=10)
     caption(figure, [f"dnl bench ({common_source(folders)}), {folder_list(folders)}"])

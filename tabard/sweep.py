@@ -25,7 +25,7 @@ ROOT = Path(__file__).resolve().parent.parent
 SWEEP_TEMPERATURES = (-40.0, 27.0, 125.0)
 MAP_TEMPERATURES = tuple(float(t) for t in range(-40, 126, 15))
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
+SPICEINIT = model.SPICEINIT
 NEEDED = ("code", "conv_time_us", "ain_v", "code_error_lsb")
 
 
