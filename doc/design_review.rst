@@ -45,8 +45,8 @@ the test or run that covers it now.
      - 6.5 kOhm units of three parallel 2.85 by 170 um strips, Ron at most
        0.1% of 2R, Ron/2 in each series unit and a replica switch in the
        termination leg
-     - dnl bench with 20 fixed-seed samples, and at ss_cold and ff_hot
-       without mismatch
+     - dnl bench with 20 fixed-seed samples (row dnl), and at ss_cold and
+       ff_hot without mismatch, recorded in the datasheet's section 4
    * - Start right after en converts an unpowered input
      - en rises and start follows at once: ain is near 0 V and the code comes
        out near 0
@@ -236,6 +236,10 @@ covers it now. Section 2 of the README gives the figures.
      - condition
      - a 0.5 ns step cap, adopted after every whole-circuit run of CI gave
        the same code and code errors within 0.0002 LSB at both caps on the
-       extracted core; CI still took 43 minutes, held up by the
-       comparator's mismatch benches
-     - make step-check (README section 6), the CI time stated there
+       extracted core; CI then took 43 minutes, held up by the comparator's
+       mismatch benches, whose offset searches now stop at the latched
+       decision and search narrow windows at the same figures, and the dnl
+       bench reads its levels at DC; CI took 27 minutes 48 seconds on
+       commit 619f302
+     - make step-check (README section 6), the comparisons of sections 4
+       and 5 of the corner crossings, the CI time stated in the README

@@ -277,7 +277,12 @@ lower at the carries by 0.01 LSB into bit 6 and by up to 0.05 LSB into
 bit 9. The worst over the 20 samples moves from 0.41 to 0.45 LSB, against
 0.9. The DC operating point is the static level that the row asks for; the
 difference is taken to be what remains of the transient's settling and
-tolerance at 148 ns, and it was not traced further.
+tolerance at 148 ns, and it was not traced further. Without mismatch the
+difference is larger at the slow corner: the transient read gave 0.059,
+0.223 and 0.026 LSB at tt, ss_cold and ff_hot (`signoff sim
+signoff/tabard_therm.toml dnl --corner tt,ss_cold,ff_hot --samples 0` on the
+working tree before commit 3a8f9bf), the DC read 0.011, 0.019 and 0.033 LSB
+(the same command on commit cf3f0aa), all with the extracted core.
 
 ### 5.3 Whole loop with mismatch: model and transistors
 

@@ -122,6 +122,10 @@ corner, and its corrected error over the 5 C steps was 0.79, 0.62 and
 
 The ladder's DNL at the carries into bits 6 to 9 is shown below for the 20
 fixed-seed samples at tt, from its levels at DC on the extracted core.
+Without mismatch the worst carry gives 0.011, 0.019 and 0.033 LSB at tt,
+ss_cold and ff_hot, so the switches' spread over the corners adds little
+(`signoff sim signoff/tabard_therm.toml dnl --corner tt,ss_cold,ff_hot
+--samples 0`, commit cf3f0aa, extracted core).
 
 ![DNL](dnl.png)
 
@@ -248,7 +252,8 @@ estimated, and no code histogram was simulated.
 
 The whole channel's supply current over a conversion, from the
 conversion bench, and in standby with en low and the clock stopped, from
-the standby bench, are given below. The specification bounds the first at
+the standby bench, both in the run of section 4 with the extracted core,
+are given below. The specification bounds the first at
 tt, 1.8 V and 27 C, and the second at tt.
 
 | Condition | tt | ss_cold | ff_hot |

@@ -404,3 +404,23 @@ its fix, newest last.
   targets then raced.
 - Fix: flow/run.sh clears MAKEFLAGS, MFLAGS and MAKELEVEL before it calls
   the flow.
+
+## 34 Whole-circuit run killed
+
+- Symptom: in a sign-off run of the channel the conversion bench at ss_cold
+  ended with ngspice exit code -9, and its three rows gave no value.
+- Cause: the kernel's out-of-memory killer. A whole-circuit run takes about
+  1.5 GB, and the three sweeps each ran three conversions and a model run
+  beside the conversion and conversion12 benches, on 24 GB.
+- Fix: the sweep converts two temperatures at a time beside its model run
+  (TABARD_SWEEP_JOBS can change that).
+
+## 35 Model offset search too narrow for mismatch
+
+- Symptom: sample 7 of model_temp_error_mismatch failed its bench with the
+  comparator offset at 27 C outside the search range of -8 to 8 mV.
+- Cause: under mismatch the offset reached -8.4 mV, against about -1 mV
+  without it.
+- Fix: the search starts over +/-10.24 mV and, where a result lands on a
+  window's edge, searches again over +/-40.96 mV; only an edge result there
+  fails.
