@@ -1,4 +1,4 @@
-cmp_noise    comparator input-referred noise of one decision, estimate from .noise
+cmp_noise    decision and code noise of one conversion, estimate from .noise
 .include ../ip/bridge.spice
 .include ../ip/gain_network.spice
 .include ../ip/opamp.spice
@@ -7,12 +7,12 @@ cmp_noise    comparator input-referred noise of one decision, estimate from .noi
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * ---------------------------------------------------------------------------
-* cmp_noise.spice    decision noise from .noise, an estimate
+* cmp_noise.spice    decision and code noise from .noise, an estimate
 * ---------------------------------------------------------------------------
 
 * Run by tabard/noise.py, which gives the corner's models and cells in place
-* of the includes above and renames the comparator's devices for the
-* extracted core.
+* of the includes above, adds the gates' DC hold to its copy of the netlist
+* and renames the comparator's devices for the extracted core.
 
 * supplies
 vsupply supply 0 {vdd}
@@ -73,19 +73,33 @@ vain  ain_source 0 {ain_level} ac 1
 xrain ain_source ain sky130_fd_pr__res_generic_po w=5 l=5
 xcain ain vss sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
 
-* front end, which sets the code at each temperature and biases the comparator
+* ---------------------------------------------------------------------------
+* Front end
+* ---------------------------------------------------------------------------
+
+* The front end sets the code at each temperature and biases the comparator.
+* For the code noise it drives front_ain into the top cell's load alone: the
+* gain network's own 1.5 pF, the wire and a second core's comparator input.
 ven en_in 0 {vdd}
 xbuffer_en en_in vss vss vdda vdda en sky130_fd_sc_hd__buf_2
 xbridge vdda vss en vtop bp bn                        bridge
 xgain   vtop vss bp bn sum_n sum_p front_ain          gain_network
 xopamp  vdda vss ibias sum_p sum_n front_ain          opamp
 xbias   vdda vss en ibias nbias                       bias
-xcfront front_ain vss sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
-cwire_ibias ibias vss 30f   $ estimated wire load
-cwire_nbias nbias vss 30f   $ estimated wire load
-cwire_vtop  vtop  vss 40f   $ estimated wire load
+cwire_ain   front_ain vss 80f   $ estimated wire load, op-amp to comparator
+cwire_ibias ibias     vss 30f   $ estimated wire load
+cwire_nbias nbias     vss 30f   $ estimated wire load
+cwire_vtop  vtop      vss 40f   $ estimated wire load
 
-* device under test
+* comparator input on front_ain
+xfront_core vdda vss nbias front_ain d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 cmp_clk front_cmp
++           front_vdac sar_core
+cwire_front_cmp front_cmp vss 15f   $ estimated wire load
+
+* ---------------------------------------------------------------------------
+* Device under test
+* ---------------------------------------------------------------------------
+
 xdut  vdda vss nbias ain d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 cmp_clk cmp vdac sar_core
 xload cmp vss vss vdda vdda cmp_b sky130_fd_sc_hd__inv_2
 
@@ -99,14 +113,21 @@ Bfrozen frozen 0 V = v(xdut.xcomparator.gate1) - v(xdut.xcomparator.plate1)
 Bpreamp preamp 0 V = v(xdut.xcomparator.pre2) - v(xdut.xcomparator.pre1)
 
 .control
-save cmp vdac ain front_ain vdda xdut.xcomparator.gate1 xdut.xcomparator.gate2
+save cmp vdac ain front_ain vdda supply xdut.xcomparator.gate1 xdut.xcomparator.gate2
 +    xdut.xcomparator.pre1 xdut.xcomparator.pre2 xdut.xcomparator.strobe
+
+* ---------------------------------------------------------------------------
+* Operating point
+* ---------------------------------------------------------------------------
 
 * converted code from the front end
 op
 let code = floor(1024 * v(front_ain) / v(vdda))
+let supply_v = v(supply)
 set code = "$&code"
+set supply_v = "$&supply_v"
 echo "code = $code"
+echo "supply_v = $supply_v"
 destroy all
 foreach bit 9 8 7 6 5 4 3 2 1 0
   let level = floor($code / 2^$bit) - 2 * floor($code / 2^($bit + 1))
@@ -117,6 +138,10 @@ op
 let vdac_static = v(vdac)
 set vdac_static = "$&vdac_static"
 destroy all
+
+* ---------------------------------------------------------------------------
+* Comparator
+* ---------------------------------------------------------------------------
 
 * coupling and preamplifier gain just before the strobe leaves ground (2% of
 * the supply), where the latch's kickback has not begun. ain runs 1 mV above
@@ -172,41 +197,71 @@ echo "frozen_mv = $&frozen_mv"
 set frozen_mv = "$&frozen_mv"
 destroy all
 
-* amplifying phase: preamplifier output over its own bandwidth
-* Left floating, the gates would take their DC from junction leakage, which
-* at ss_cold puts the tail in triode. Their auto-zero NMOS switches are
-* therefore held in deep subthreshold (Vth shifted to 0.5 V above their
-* gate drive): that holds the gates at the auto-zero's DC, yet leaves them
-* open above a few kHz, far below the 1 MHz where the integral starts.
+* amplifying phase: operating point with the clock high
+* The auto-zero switches are off, as in the real amplifying phase. Left
+* floating, the gates would take their DC from junction leakage, which at
+* ss_cold puts the tail in triode, so tabard/noise.py ties each gate to its
+* own drain through 1 GOhm without noise. Both pair devices must keep the
+* auto-zero's gm.
 alterparam clock_high = 0
 reset
 op
-let gm_zero = @m.xdut.xcomparator.xmp1.msky130_fd_pr__nfet_01v8[gm]
-let shift = 0.5 - v(xdut.xcomparator.pre1) - @m.xdut.xcomparator.xmq1.msky130_fd_pr__nfet_01v8[vth]
-set gm_zero = "$&gm_zero"
-set shift = "$&shift"
+let gm_zero1 = @m.xdut.xcomparator.xmp1.msky130_fd_pr__nfet_01v8[gm]
+let gm_zero2 = @m.xdut.xcomparator.xmp2.msky130_fd_pr__nfet_01v8[gm]
+set gm_zero1 = "$&gm_zero1"
+set gm_zero2 = "$&gm_zero2"
 destroy all
 alterparam clock_high = 1
 reset
-alter @m.xdut.xcomparator.xmq1.msky130_fd_pr__nfet_01v8[delvto] = $shift
-alter @m.xdut.xcomparator.xmq3.msky130_fd_pr__nfet_01v8[delvto] = $shift
 op
-let gm_ratio = @m.xdut.xcomparator.xmp1.msky130_fd_pr__nfet_01v8[gm] / $gm_zero
-let gate_error_mv = 1e3 * abs(v(xdut.xcomparator.gate1) - v(xdut.xcomparator.pre1))
-let switch_gds = @m.xdut.xcomparator.xmq1.msky130_fd_pr__nfet_01v8[gds]
+let gm_ratio1 = @m.xdut.xcomparator.xmp1.msky130_fd_pr__nfet_01v8[gm] / $gm_zero1
+let gm_ratio2 = @m.xdut.xcomparator.xmp2.msky130_fd_pr__nfet_01v8[gm] / $gm_zero2
+let gate_error1 = abs(v(xdut.xcomparator.gate1) - v(xdut.xcomparator.pre1))
+let gate_error2 = abs(v(xdut.xcomparator.gate2) - v(xdut.xcomparator.pre2))
+let gm_ratio = gm_ratio1
+if abs(gm_ratio2 - 1) > abs(gm_ratio1 - 1)
+  let gm_ratio = gm_ratio2
+end
+let gate_error_mv = 1e3 * gate_error1
+if gate_error2 > gate_error1
+  let gate_error_mv = 1e3 * gate_error2
+end
 echo "gm_ratio = $&gm_ratio"
 echo "gate_error_mv = $&gate_error_mv"
-echo "switch_gds = $&switch_gds"
 let gm_error = abs(gm_ratio - 1)
 if gm_error > 0.02
   echo "cmp_noise: the amplifying phase's operating point is not the auto-zero's"
   quit 1
 end
-if switch_gds > 1e-8
-  echo "cmp_noise: the held auto-zero switch conducts within the noise band"
+destroy all
+
+* amplifying phase: corner of the hold
+* The hold turns the coupling into a high pass. Its corner, where the gate
+* difference falls 3 dB below its level at 1 MHz, must stay a decade below
+* the 1 MHz where the noise integral starts.
+ac dec 20 1 1g
+let transfer = mag((v(xdut.xcomparator.gate1) - v(xdut.xcomparator.gate2))
++                  / (v(ain) - v(vdac)))
+let transfer_band = -1
+let hold_corner_hz = -1
+meas ac transfer_band find transfer at = 1meg
+let hold_level = 0.7071 * transfer_band
+meas ac hold_corner_hz when transfer = $&hold_level rise = 1
+if transfer_band <= 0
+  echo "cmp_noise: no coupling at 1 MHz in the amplifying phase"
+  quit 1
+end
+if hold_corner_hz <= 0
+  echo "cmp_noise: the gates' hold has no corner below 1 MHz"
+  quit 1
+end
+if hold_corner_hz > 1e5
+  echo "cmp_noise: the gates' hold conducts within the noise band"
   quit 1
 end
 destroy all
+
+* amplifying phase: preamplifier output over its own bandwidth
 noise v(preamp) vain dec 20 1meg 100g
 setplot noise2
 let amplify_mv = onoise_total * 1e3 / ($coupling * $preamp_gain)
@@ -215,5 +270,36 @@ echo "amplify_mv = $&amplify_mv"
 * one decision, referred to the input
 let cmp_noise_mv = sqrt($frozen_mv^2 + amplify_mv^2)
 echo "cmp_noise_mv = $&cmp_noise_mv"
+set cmp_noise_mv = "$&cmp_noise_mv"
+destroy all
+
+* ---------------------------------------------------------------------------
+* Code noise
+* ---------------------------------------------------------------------------
+
+* front end at ain
+* One .noise of the closed loop of bridge, gain network and op-amp, driving
+* its real load, gives the loop's own bandwidth. The span starts at 10 Hz,
+* for readings repeated at up to 10 Hz: slower flicker is common to
+* neighbouring readings and reads as offset. ain_flicker_mv and the density
+* at 10 Hz show how little the bound moves the total. vain is only the
+* reference that .noise asks for; tabard/noise.py reads each device's share
+* from ain_devices.txt.
+set ain_low_hz = 10
+set ain_high_hz = 1e10
+echo "ain_span_low_hz = $ain_low_hz"
+echo "ain_span_high_hz = $ain_high_hz"
+noise v(front_ain) vain dec 20 $ain_low_hz $ain_high_hz 1
+setplot noise1
+let ain_density_low_nv = onoise_spectrum[0] * 1e9
+echo "ain_density_low_nv = $&ain_density_low_nv"
+setplot noise2
+let ain_noise_mv = onoise_total * 1e3
+echo "ain_noise_mv = $&ain_noise_mv"
+print all > ain_devices.txt
+
+* one conversion, input-referred, at the corner's supply
+let code_noise_lsb = sqrt(ain_noise_mv^2 + $cmp_noise_mv^2) / (1e3 * $supply_v / 1024)
+echo "code_noise_lsb = $&code_noise_lsb"
 .endc
 .end

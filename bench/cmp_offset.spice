@@ -214,9 +214,11 @@ foreach code 393 171 284 512 626 768
 end
 
 let offset_mv = $reference
+let offset_abs_mv = abs($reference)
 let offset_change_mv = $change
 let run_ns = $run_time
 echo "offset_mv = $&offset_mv"
+echo "offset_abs_mv = $&offset_abs_mv"
 echo "offset_change_mv = $&offset_change_mv"
 echo "run_ns = $&run_ns"
 .endc

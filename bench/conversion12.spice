@@ -13,28 +13,18 @@ conversion12: one conversion of the whole channel at 12 MHz
 
 .param fclk = 12meg
 
-* coupled gates, saved for their margin below
+* coupled gates and latch outputs, saved for core_probes.spice
 * signoff renames a probe for the extracted netlist only in a drawn cell
 * that the deck places itself, and sar_core sits inside the top cell, so the
-* gates carry the extracted core's flat names; a run with --schematic needs
-* xcomparator.gate1 and xcomparator.gate2 here.
+* probes carry the extracted core's flat names; a run with --schematic needs
+* xcomparator.NET in place of xcomparator_NET here and there.
 .control
 save v(xdut.xcore.xcomparator_gate1) v(xdut.xcore.xcomparator_gate2)
++    v(xdut.xcore.xcomparator_o1) v(xdut.xcore.xcomparator_o2) v(xdut.cmp) v(xdut.cmp_clk)
 .endc
 
 .include whole_circuit.spice
 
-* coupled gates against the supply, start to done
-.control
-meas tran gate1_peak max v(xdut.xcore.xcomparator_gate1) from=$&t_go to=$&t_done
-meas tran gate2_peak max v(xdut.xcore.xcomparator_gate2) from=$&t_go to=$&t_done
-meas tran rail_low min v(vdda) from=$&t_go to=$&t_done
-let gate_peak = gate1_peak
-if gate2_peak > gate1_peak
-  let gate_peak = gate2_peak
-end
-let gate_margin_mv = (rail_low - gate_peak) * 1e3
-echo "gate_margin_mv = $&gate_margin_mv"
-.endc
+.include core_probes.spice
 
 .end

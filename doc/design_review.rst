@@ -243,3 +243,73 @@ covers it now. Section 2 of the README gives the figures.
        commit 619f302
      - make step-check (README section 6), the comparisons of sections 4
        and 5 of the corner crossings, the CI time stated in the README
+
+4 Findings on the signed-off design
+===================================
+
+Runs of the signed-off design outside CI, at the corners and at the
+crossings, showed the thin margins below. The table gives each finding, its
+fix and the test or run that covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 34 9 35 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Stale decision at 12 MHz
+     - at ss_cold the strobe came 37.6 ns after cmp_clk rose and cmp 4.1 ns
+       later, after the clk edge at 41.7 ns, so from bit 8 on every bit took
+       the decision before it: code 255 for 322
+     - serious
+     - preamplifier loads halved to about 70 kOhm at twice the current and
+       width (gain still about 8.5), a 3.5 um MIM capacitor on each output
+       setting its time constant, and the strobe delay's high_po halved to
+       match
+     - own row cmp_decision (conversion12 bench: cmp_clk rising to the
+       decision held at cmp, worst of ten, at most 33 ns at every corner);
+       stretch row function_12mhz; conversion12 at the five crossings
+   * - Thin slope margin
+     - least local slope 2.61 LSB/C at ss_cold and 2.63 to 2.64 at skewed
+       crossings with 1.7 V, against 2.5
+     - serious
+     - gain raised from 11 to 12 (R2 of 72 and each divider half of 144
+       units of the one 10 kOhm strip); code map fitted again by
+       `make code-map`
+     - own row slope_local raised to 2.75 (sweep bench); the front_end
+       bench's codes at the crossings
+   * - Systematic comparator offset
+     - -0.9 mV without mismatch on the extracted core (cmp_offset bench, tt)
+       against -0.02 mV on its schematic; code error up to 1.14 LSB
+     - minor
+     - the drawn gates coupled unequally to nets that switch after the
+       auto-zero opens (hold 0.035 against 0.164 fF, clk_b 0.60 against
+       0.66 fF); the comparator is drawn again with mirrored gate, pre and
+       plate routing, and plate2 switched by copies of plate1's switches
+     - own row cmp_offset_nominal (cmp_offset bench without mismatch at
+       0.69 V common mode, at most 0.3 mV at every corner); the sweep's
+       sweep_code_error_lsb
+   * - Code noise not estimated beyond the comparator
+     - the resistors alone give about 0.54 LSB at ff_hot; the front end's
+       noise at ain was not estimated
+     - serious
+     - .noise of the closed loop at ain with its real load, added to the
+       comparator's estimate; the op-amp's Miller capacitor grew from 1.6
+       to 2.6 pF, which narrows the loop
+     - own row code_noise (cmp_noise bench: code_noise_lsb, at most
+       0.8 LSB at every corner); cmp_noise at the crossings; the wake-up
+       in the startup bench at the crossings
+   * - Held auto-zero switch of the noise bench
+     - switches held in subthreshold by a threshold shift conducted
+       8.5e-9 S at a skewed corner at 125 C, and left a gate 140 mV from
+       pre1 at -40 C
+     - minor
+     - the amplifying phase runs with the clock high and each gate tied to
+       its pre node through 1 GOhm without noise, in the bench's copy of
+       the netlist only
+     - cmp_noise bench (gm_ratio, gate_error_mv, hold_corner_hz, and a stop
+       when the operating point is not the auto-zero's), at the corners and
+       the crossings

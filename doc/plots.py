@@ -56,11 +56,21 @@ class PlotError(RuntimeError):
 # ---------------------------------------------------------------------------
 
 def shown(path):
+    """A path as the project names it, from its own root.
+
+    Runs drawn from another clone (CI's, in a temporary folder) are named
+    from their build folder, so that no machine path reaches a picture.
+    """
     path = Path(path).resolve()
     try:
         return str(path.relative_to(ROOT))
     except ValueError:
-        return str(path)
+        pass
+    parts = path.parts
+    if "build" not in parts:
+        raise PlotError(f"{path.name} is neither in this project nor in a build folder")
+    start = len(parts) - 1 - parts[::-1].index("build")
+    return str(Path(*parts[start:]))
 
 
 def run_folder(root, bench, corner):

@@ -37,7 +37,7 @@ XMD10 amplify_b  amplify_rc vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0
 * The strobe waits for the preamplifier to settle. Its delay is a high_po
 * resistor and a MIM capacitor like the preamplifier's own time constant, so
 * the two follow each other over the corners.
-XRD   connect    delay_rc   vss       sky130_fd_pr__res_high_po  w=0.35 l=149                                $ a load resistor's copy
+XRD   connect    delay_rc   vss       sky130_fd_pr__res_high_po  w=0.35 l=74                                 $ a load resistor's copy
 XCD   delay_rc   vss                  sky130_fd_pr__cap_mim_m3_1 w=9.4  l=9.4                                $ about 180 fF with 34 fF of wiring, four to five preamplifier time constants
 XMDR  delay_rc   clk_b      vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ empties the capacitor in the auto-zero phase
 XMD13 delay3_b   delay_rc   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ long L limits the crowbar current of the slow edge
@@ -89,9 +89,13 @@ XMA2  plate1     delay1     inn  vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 
 XMB1  plate1     connect    inp  vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMB2  plate1     connect_b  inp  vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* plate2 to inn, always on
-XMB3  plate2     vdda       inn  vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ copies the series switch of plate1, so both inputs see one kickback path
-XMB4  plate2     vss        inn  vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* plate2 to inn through copies of plate1's two switches
+* Both plates float over the same interval and take the same switch charge
+* and clock coupling, and only plate1 moves to inp.
+XMA3  plate2     delay1_b   inn  vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ copy of XMA1
+XMA4  plate2     delay1     inn  vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMB3  plate2     connect    inn  vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ copy of XMB1, onto inn
+XMB4  plate2     connect_b  inn  vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * auto-zero while clk is low
 XMQ1  gate1      clk_b      pre1 vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ both ends sit at 1.0 to 1.2 V, so its charge does not move with the input
@@ -114,13 +118,20 @@ XRB   nbias      bias_tail  vss       sky130_fd_pr__res_high_po  w=0.35 l=110   
 XCB   bias_tail  vss                  sky130_fd_pr__cap_mim_m3_1 w=7    l=7                                  $ about 100 fF
 
 * input pair
-XMP0  tail_p     bias_tail  vss    vss sky130_fd_pr__nfet_01v8 w=8    l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16   $ copy of the bias diode, about 10 uA
-XMP1  pre1       gate1      tail_p vss sky130_fd_pr__nfet_01v8 w=2    l=1    ad=0.58   as=0.58   pd=4.58 ps=4.58   $ current density of the bias diode, so gm tracks it
-XMP2  pre2       gate2      tail_p vss sky130_fd_pr__nfet_01v8 w=2    l=1    ad=0.58   as=0.58   pd=4.58 ps=4.58
+XMP0  tail_p     bias_tail  vss    vss sky130_fd_pr__nfet_01v8 w=16   l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74  $ two copies of the bias diode, about 20 uA
+XMP1  pre1       gate1      tail_p vss sky130_fd_pr__nfet_01v8 w=4    l=1    ad=1.16   as=1.16   pd=8.58 ps=8.58   $ current density of the bias diode, so gm tracks it
+XMP2  pre2       gate2      tail_p vss sky130_fd_pr__nfet_01v8 w=4    l=1    ad=1.16   as=1.16   pd=8.58 ps=8.58
 
 * loads
-XRL1  vdda       pre1       vss       sky130_fd_pr__res_high_po  w=0.35 l=149                                $ about 140 kOhm, 0.7 V drop and gain near 9
-XRL2  vdda       pre2       vss       sky130_fd_pr__res_high_po  w=0.35 l=149
+XRL1  vdda       pre1       vss       sky130_fd_pr__res_high_po  w=0.35 l=74                                 $ about 70 kOhm at 10 uA, 0.7 V drop and gain near 9
+XRL2  vdda       pre2       vss       sky130_fd_pr__res_high_po  w=0.35 l=74
+
+* load capacitors
+* The loads' own distributed capacitance set the time constant before. Now
+* a MIM capacitor does, so the preamplifier settles like the strobe delay's
+* RC and its noise bandwidth stays near 60 MHz.
+XCP1  pre1       vss                  sky130_fd_pr__cap_mim_m3_1 w=3.5  l=3.5                                $ about 30 fF, 2.7 ns with the load
+XCP2  pre2       vss                  sky130_fd_pr__cap_mim_m3_1 w=3.5  l=3.5
 
 * output short until amplify
 * Hold pre1 and pre2 together from the end of auto-zero until the plates

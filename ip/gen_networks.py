@@ -20,8 +20,8 @@ GENERIC_SEGMENTS = 16
 UNIT_W        = 0.69     # um, gain network unit of 10 kOhm
 UNIT_L        = 20.09    # um
 R1_UNITS      = 5        # 50 k input resistors
-R2_UNITS      = 66       # 660 k feedback, gain 660 k / (50 k + 10 k bridge) = 11
-HALF_UNITS    = 132      # 1.32 M each side of the mid-scale divider
+R2_UNITS      = 72       # 720 k feedback, gain 720 k / (50 k + 10 k bridge) = 12
+HALF_UNITS    = 144      # 1.44 M each side of the mid-scale divider
 MIM_W         = 30.0     # um, 1.5 pF of MIM on the output
 MIM_L         = 25.0
 SWITCH_W      = 6.0      # um a finger

@@ -29,7 +29,7 @@ XM6  out    first  vss    vss    sky130_fd_pr__nfet_01v8     w=64  l=2   nf=16 a
 
 * compensation, MIM bottom plate on the output
 XRZ  first  zero   vss       sky130_fd_pr__res_high_po   w=1.41 l=40                                                $ about 9.7 kOhm, puts the zero in the left half plane
-XCC  zero   out              sky130_fd_pr__cap_mim_m3_1  w=28 l=28                                                  $ about 1.6 pF, keeps the crossover below the pole at sum_n
+XCC  zero   out              sky130_fd_pr__cap_mim_m3_1  w=36 l=36                                                  $ about 2.6 pF, narrows the loop to hold the code noise under 0.8 LSB
 
 * wire loads
 cwire_tail   tail   vss 10f   $ estimated wire load

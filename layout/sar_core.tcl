@@ -56,13 +56,19 @@ proc stripe_via {x y0 y1} {
 # Place a generated FET centred on x y and strap it: gates to a metal1
 # collector and sources to a metal2 collector on the source side, drains to
 # a metal2 collector on the other. Side -1 puts the drain on the left, and
-# tie 0 leaves the tap ring to the caller.
+# tie 0 leaves the tap ring to the caller. Side 0 draws the device as its own
+# mirror image, source on the left, for the axis of a matched group: no gate
+# collector, the gate bars joined through the poly, and both collectors alike.
 proc fet {name cell x y side {tie 1}} {
     set ring_x [expr {[lindex [cellname list property $cell FIXED_BBOX] 2] * 0.005}]
     set parameters [cellname list property $cell parameters]
     set w  [dict get $parameters w]
     set l  [dict get $parameters l]
     set nf [dict get $parameters nf]
+    set axis [expr {$side == 0}]
+    if {$axis} {
+        set side 1
+    }
     place $cell $name $x $y
 
     # stripes, sources on even ones
@@ -75,16 +81,19 @@ proc fet {name cell x y side {tie 1}} {
         }
     }
     set half [lindex $stripes end]
-    set gate_x [expr {$x - $side * ($ring_x + 0.45)}]
-    set source_x [expr {$x - $side * ($ring_x + 1.05)}]
+    set gate_x [expr {$axis ? $x : $x - $side * ($ring_x + 0.45)}]
+    set source_x [expr {$x - $side * ($ring_x + ($axis ? 0.55 : 1.05))}]
     set drain_x [expr {$x + $side * ($ring_x + 0.55)}]
 
     # gate bars and collector
+    set bar_start [expr {$axis ? $x - $half : $x - $side * ($ring_x + 0.6)}]
     foreach sign {1 -1} {
-        rect metal1 [expr {$x - $side * ($ring_x + 0.6)}] [expr {$y + $sign * ($w / 2.0 + 0.16)}] \
-                    [expr {$x + $side * $half}]           [expr {$y + $sign * ($w / 2.0 + 0.39)}]
+        rect metal1 $bar_start                  [expr {$y + $sign * ($w / 2.0 + 0.16)}] \
+                    [expr {$x + $side * $half}] [expr {$y + $sign * ($w / 2.0 + 0.39)}]
     }
-    riser metal1 $gate_x [expr {$y - $w / 2.0 - 0.39}] [expr {$y + $w / 2.0 + 0.39}] 0.3
+    if {!$axis} {
+        riser metal1 $gate_x [expr {$y - $w / 2.0 - 0.39}] [expr {$y + $w / 2.0 + 0.39}] 0.3
+    }
 
     # body tied to the first source
     if {$tie} {
@@ -457,41 +466,47 @@ set cap_reach      7.0     ;# MIM length below the PMOS taps, the rest rises ove
 set line_pitch     2.0     ;# resistor lines
 set column_pitch   1.5     ;# metal3 columns from the resistor heads
 
-# Rows, left to right. Side -1 puts the drain on the left; a MIM gives its
-# top and bottom plates in the gate and source columns. The preamplifier and
-# the latch's input pair lie at the left end, below the load resistors' heads,
-# and the strobe delay at the right end, beyond the resistor lines, where its
-# tall MIM capacitor rises over the vdda rail left of the strap's landing.
-# Keep the input feeds near the left end: the cell is aligned on vdac, and
-# feeds further right push it past the ladder's lower edge.
+# Rows, left to right. Side -1 puts the drain on the left, and side 0 marks
+# the row's axis device; a MIM gives its top and bottom plates in the gate
+# and source columns. Between the shields of each row lies the core: the
+# preamplifier with its auto-zero and input switches and the StrongARM,
+# mirrored about the axis through XMH1 and XMH2. The floating gates store
+# every charge that reaches them after the auto-zero, and a mirrored core
+# makes that charge alike on both sides. The output latch lies left of the
+# core, and the phase logic and the strobe delay right of it.
 #             device  model          w     l     nf  gate        source  drain      side
 set nmos_row {
-              feed    inp
-              feed    inn
-              XMQ1    nfet_01v8      0.42  0.15  1   clk_b       pre1    gate1       1
-              XMP1    nfet_01v8      2     1     1   gate1       tail_p  pre1       -1
-              XMH1    nfet_01v8      0.42  0.15  1   hold        pre2    pre1       -1
-              XMP2    nfet_01v8      2     1     1   gate2       tail_p  pre2        1
-              XMQ3    nfet_01v8      0.42  0.15  1   clk_b       pre2    gate2      -1
-              XML1    nfet_01v8      1     0.15  1   o2          x1      o1          1
-              XMN1    nfet_01v8      1     0.3   1   pre2        tail_n  x1         -1
-              XMN2    nfet_01v8      1     0.3   1   pre1        tail_n  x2          1
-              XML2    nfet_01v8      1     0.15  1   o1          x2      o2         -1
+              XMO1    nfet_01v8      1     0.15  1   q_b         vss     out         1
+              XMS8    nfet_01v8      1     0.15  1   q           vss     stack2      1
+              XMS7    nfet_01v8      1     0.15  1   reset_b     stack2  q_b         1
+              XMS4    nfet_01v8      1     0.15  1   q_b         vss     stack1      1
+              XMS3    nfet_01v8      1     0.15  1   set_b       stack1  q           1
+              XMU7    nfet_01v8      1     0.15  1   o2_b        vss     reset_b     1
+              XMU3    nfet_01v8      1     0.15  1   o1_b        vss     set_b       1
               XMN0    nfet_01v8      0.42  1     1   strobe      vss     tail_n      1
-              XMP0    nfet_01v8      4     2     2   bias_tail   vss     tail_p      1
+              shield  vss
+              XMU5    nfet_01v8      0.42  0.15  1   o2          vss     o2_b       -1
+              XML2    nfet_01v8      1     0.15  1   o1          x2      o2         -1
+              XMN2    nfet_01v8      1     0.3   1   pre1        tail_n  x2          1
+              guard   vss
+              feed    inp
               XMB1    nfet_01v8_lvt  0.42  0.15  1   connect     inp     plate1      1
               XMA1    nfet_01v8_lvt  0.42  0.15  1   delay1_b    inn     plate1     -1
-              XMB3    nfet_01v8_lvt  0.42  0.15  1   vdda        inn     plate2      1
-              feed    vss
+              XMQ1    nfet_01v8      0.42  0.15  1   clk_b       pre1    gate1      -1
+              XMP0_0  nfet_01v8      4     2     2   bias_tail   vss     tail_p      1
+              XMP1    nfet_01v8      4     1     1   gate1       tail_p  pre1        1
+              XMH1    nfet_01v8      0.42  0.15  1   hold        pre1    pre2        0
+              XMP2    nfet_01v8      4     1     1   gate2       tail_p  pre2       -1
+              XMP0_1  nfet_01v8      4     2     2   bias_tail   vss     tail_p     -1
+              XMQ3    nfet_01v8      0.42  0.15  1   clk_b       pre2    gate2       1
+              XMA3    nfet_01v8_lvt  0.42  0.15  1   delay1_b    inn     plate2      1
+              XMB3    nfet_01v8_lvt  0.42  0.15  1   connect     inn     plate2     -1
+              feed    inn
+              guard   vss
+              XMN1    nfet_01v8      1     0.3   1   pre2        tail_n  x1         -1
+              XML1    nfet_01v8      1     0.15  1   o2          x1      o1          1
               XMU1    nfet_01v8      0.42  0.15  1   o1          vss     o1_b        1
-              XMU3    nfet_01v8      1     0.15  1   o1_b        vss     set_b       1
-              XMU5    nfet_01v8      0.42  0.15  1   o2          vss     o2_b        1
-              XMU7    nfet_01v8      1     0.15  1   o2_b        vss     reset_b     1
-              XMS3    nfet_01v8      1     0.15  1   set_b       stack1  q           1
-              XMS4    nfet_01v8      1     0.15  1   q_b         vss     stack1      1
-              XMS7    nfet_01v8      1     0.15  1   reset_b     stack2  q_b         1
-              XMS8    nfet_01v8      1     0.15  1   q           vss     stack2      1
-              XMO1    nfet_01v8      1     0.15  1   q_b         vss     out         1
+              shield  vss
               XMT5    nfet_01v8      1     0.15  1   strobe_b    vss     strobe      1
               XMT1    nfet_01v8      1     0.15  1   clk_d       nand2   strobe_b    1
               XMT2    nfet_01v8      1     0.15  1   delay3      vss     nand2       1
@@ -511,33 +526,40 @@ set nmos_row {
               XMD15   nfet_01v8      0.42  0.15  1   delay3_b    vss     delay3      1
               XMD13   nfet_01v8      0.42  0.5   1   delay_rc    vss     delay3_b    1
               XMDR    nfet_01v8      0.42  0.15  1   clk_b       vss     delay_rc    1
+              feed    vss
 }
 set pmos_row {
-              XMQ2    pfet_01v8      0.42  0.15  1   clk_d       pre1    gate1       1
-              XCI1    cap_mim_m3_1   7     7     1   gate1       plate1  -          -1
-              XMQ4    pfet_01v8      0.42  0.15  1   clk_d       pre2    gate2       1
-              XCI2    cap_mim_m3_1   7     7     1   gate2       plate2  -          -1
-              XMH2    pfet_01v8      0.42  0.15  1   hold_b      pre2    pre1        1
-              XMR3    pfet_01v8      1     0.15  1   strobe      vdda    x1          1
-              XMR1    pfet_01v8      1     0.15  1   strobe      vdda    o1          1
-              XML3    pfet_01v8      2     0.15  1   o2          vdda    o1          1
+              XMO2    pfet_01v8      2     0.15  1   q_b         vdda    out         1
+              XMS6    pfet_01v8      1     0.15  1   q           vdda    q_b         1
+              XMS5    pfet_01v8      1     0.15  1   reset_b     vdda    q_b         1
+              XMS2    pfet_01v8      1     0.15  1   q_b         vdda    q           1
+              XMS1    pfet_01v8      1     0.15  1   set_b       vdda    q           1
+              XMU8    pfet_01v8      2     0.15  1   o2_b        vdda    reset_b     1
+              XMU4    pfet_01v8      2     0.15  1   o1_b        vdda    set_b       1
+              shield  vdda
+              XMU6    pfet_01v8      0.42  0.15  1   o2          vdda    o2_b       -1
               XML4    pfet_01v8      2     0.15  1   o1          vdda    o2         -1
               XMR2    pfet_01v8      1     0.15  1   strobe      vdda    o2         -1
               XMR4    pfet_01v8      1     0.15  1   strobe      vdda    x2         -1
+              guard   vdda
               XMB2    pfet_01v8_lvt  0.42  0.35  1   connect_b   inp     plate1      1
               XMA2    pfet_01v8_lvt  0.42  0.35  1   delay1      inn     plate1     -1
-              XMB4    pfet_01v8_lvt  0.42  0.35  1   vss         inn     plate2      1
-              feed    vdda
-              XCB     cap_mim_m3_1   7     7     1   bias_tail   vss     -           1
+              XCI1    cap_mim_m3_1   7     7     1   gate1       plate1  -          -1
+              XMQ2    pfet_01v8      0.42  0.15  1   clk_d       pre1    gate1      -1
+              XCP1    cap_mim_m3_1   3.5   3.5   1   pre1        vss     -          -1
+              XMH2    pfet_01v8      0.42  0.15  1   hold_b      pre1    pre2        0
+              XCP2    cap_mim_m3_1   3.5   3.5   1   pre2        vss     -           1
+              XMQ4    pfet_01v8      0.42  0.15  1   clk_d       pre2    gate2       1
+              XCI2    cap_mim_m3_1   7     7     1   gate2       plate2  -           1
+              XMA4    pfet_01v8_lvt  0.42  0.35  1   delay1      inn     plate2      1
+              XMB4    pfet_01v8_lvt  0.42  0.35  1   connect_b   inn     plate2     -1
+              guard   vdda
+              XMR3    pfet_01v8      1     0.15  1   strobe      vdda    x1          1
+              XMR1    pfet_01v8      1     0.15  1   strobe      vdda    o1          1
+              XML3    pfet_01v8      2     0.15  1   o2          vdda    o1          1
               XMU2    pfet_01v8      0.42  0.15  1   o1          vdda    o1_b        1
-              XMU4    pfet_01v8      2     0.15  1   o1_b        vdda    set_b       1
-              XMU6    pfet_01v8      0.42  0.15  1   o2          vdda    o2_b        1
-              XMU8    pfet_01v8      2     0.15  1   o2_b        vdda    reset_b     1
-              XMS1    pfet_01v8      1     0.15  1   set_b       vdda    q           1
-              XMS2    pfet_01v8      1     0.15  1   q_b         vdda    q           1
-              XMS5    pfet_01v8      1     0.15  1   reset_b     vdda    q_b         1
-              XMS6    pfet_01v8      1     0.15  1   q           vdda    q_b         1
-              XMO2    pfet_01v8      2     0.15  1   q_b         vdda    out         1
+              shield  vdda
+              XCB     cap_mim_m3_1   7     7     1   bias_tail   vss     -           1
               XMT6    pfet_01v8      2     0.15  1   strobe_b    vdda    strobe      1
               XMT3    pfet_01v8      1     0.15  1   clk_d       vdda    strobe_b    1
               XMT4    pfet_01v8      1     0.15  1   delay3      vdda    strobe_b    1
@@ -560,49 +582,55 @@ set pmos_row {
               XCD     cap_mim_m3_1   9.4   9.4   1   delay_rc    vss     -           1
 }
 
-# Resistor lines, heads on metal3 columns beyond the rows, vdda heads straight
-# down to the rail. The load resistors lie mirrored about their copy in the
-# strobe delay. XRL1 takes the far line, since its column is the inner one,
-# so that pre1 and pre2 get wires of one length. XRB's head drops onto the
-# top plate of XCB below it, and the amplify delay is folded in two halves
-# joined on the left, beyond the others' vdda heads.
-#            strip   l      left   line  left head   right head
+# Resistor lines, centres from the axis, heads on metal3 columns beyond the
+# rows. The load resistors lie mirrored on the first line with
+# their pre heads inward, dropped onto the terminals of XMH2 below, and
+# their vdda heads go straight down to the rail. The bias resistor on the
+# next line keeps the strobe delay's copy and the amplify delay, folded in
+# two halves joined on the left, away from the loads.
+#            strip   l      centre  line  left head   right head
 set strips {
-             XRL1    149    0      2     pre1        vdda
-             XRD     149    0      1     connect     delay_rc
-             XRL2    149    0      0     pre2        vdda
-             XRB     110    74.5   3     bias_tail   nbias
-             XRA_0   25     190    2     join        connect
-             XRA_1   25     190    3     join        amplify_rc
+             XRL1    74     -40.5   0     vdda        pre1
+             XRL2    74      40.5   0     pre2        vdda
+             XRB     110     0      1     nbias       bias_tail
+             XRD     74      0      2     connect     delay_rc
+             XRA_0   25      0      3     join        connect
+             XRA_1   25      0      4     join        amplify_rc
 }
 
-# Channel tracks, bottom first. Nets on one track go left to right, and the
-# preamplifier's pairs keep free tracks round them as far as the latch.
+# Channel tracks, bottom first. Nets on one track go left to right; a net
+# that enters the core is drawn across it mirrored, and the pairs share a
+# track, each net on its own side. The StrongARM's outputs cross the core on
+# two tracks, so shields fence them in, and each sees the other and a shield.
+# Keep inn on the lowest track, with inp beside it and no switching net near.
+# inn is the ladder's output, slow to recover, and a strobe edge that reaches
+# it lands on plate2 alone: 0.6 fF of strobe on vdac gave 0.4 mV of offset.
 set channel_tracks {
-    {tail_n stack2 nand2 nand3 nand1}
-    {x1 stack1}
-    x2
-    o1
+    {out stack2 stack1 inn strobe_b delay0_b delay_rc}
+    {q_b set_b inp nand2 nand3 nand1 clk}
+    {q plate1 plate2 delay3}
+    bias_tail
+    {reset_b gate1 gate2 delay0 delay3_b}
+    {tail_p amplify_b}
+    {pre1 pre2 amplify_rc}
+    vss
+    shield
     o2
-    -
-    pre2
-    -
-    {pre1 o2_b delay0}
-    {- delay1_b delay3_b}
-    {gate1 gate2 reset_b delay3}
-    {- vdda set_b out}
-    {tail_p connect_b clk}
-    {plate1 delay1}
-    {plate2 o1_b q_b amplify_b}
-    {inp q delay0_b}
-    {inn vss}
-    {bias_tail strobe_b amplify_rc}
+    o1
+    shield
+    {x2 x1}
+    tail_n
     strobe
-    {hold delay_rc}
+    o1_b
+    o2_b
+    hold
     hold_b
     clk_b
     clk_d
+    delay1_b
+    delay1
     connect
+    connect_b
 }
 
 # ---------------------------------------------------------------------------
@@ -631,7 +659,7 @@ proc ring {cell axis} {
 proc extent {entry} {
     global via_rise cap_clearance cap_reach
     lassign $entry name model w l nf gate source drain side
-    if {$name eq "feed"} {
+    if {$name in {feed shield guard}} {
         return {0.5 0.5 0}
     }
     set cell [part $model $w $l $nf]
@@ -640,15 +668,50 @@ proc extent {entry} {
         set near  [expr {$w / 2.0 + 1.0}]
         set depth [expr {min($l, $cap_reach) + 0.2 + $cap_clearance}]
     } else {
-        set far   [expr {[ring $cell x] + 1.3}]
+        set far   [expr {[ring $cell x] + ($side == 0 ? 0.8 : 1.3)}]
         set near  [expr {[ring $cell x] + 0.8}]
         set depth [expr {2 * [ring $cell y] + $via_rise + 0.7}]
     }
-    expr {$side == 1 ? [list $far $near $depth] : [list $near $far $depth]}
+    expr {$side == -1 ? [list $near $far $depth] : [list $far $near $depth]}
 }
 
 proc depth {table} {
     tcl::mathfunc::max {*}[lmap entry [split [string trim $table] \n] {lindex [extent $entry] 2}]
+}
+
+# Distance from a row's start to the centre of its axis device
+proc offset {table} {
+    global entry_gap
+    set x 0.0
+    foreach entry [split [string trim $table] \n] {
+        lassign [extent $entry] left right
+        if {[lindex $entry 8] eq "0"} {
+            return [expr {$x + $left}]
+        }
+        set x [expr {$x + $left + $right + $entry_gap}]
+    }
+    error "the row has no axis device"
+}
+
+# The core of a row, from its shields inward, must pair every entry with
+# one of the same part on the other side, turned the other way.
+proc mirrored {table} {
+    set entries [split [string trim $table] \n]
+    set shields [lsearch -all -index 0 $entries shield]
+    set core [lrange $entries [expr {[lindex $shields 0] + 1}] [expr {[lindex $shields 1] - 1}]]
+    set axis [lsearch -exact [lmap entry $core {lindex $entry 8}] 0]
+    foreach left [lreverse [lrange $core 0 [expr {$axis - 1}]]] right [lrange $core [expr {$axis + 1}] end] {
+        lassign $left  name_a model_a w_a l_a nf_a - - - side_a
+        lassign $right name_b model_b w_b l_b nf_b - - - side_b
+        if {$name_a in {feed guard} || $name_b in {feed guard}} {
+            set alike [expr {$name_a eq $name_b}]
+        } else {
+            set alike [expr {"$model_a $w_a $l_a $nf_a" eq "$model_b $w_b $l_b $nf_b" && $side_a == -$side_b}]
+        }
+        if {!$alike} {
+            error "$name_a and $name_b do not mirror each other about the axis"
+        }
+    }
 }
 
 # MOS with its tap ring on the row's tap line, terminals to the rail or as
@@ -693,13 +756,12 @@ proc mos {kind name cell x side gate source drain} {
 # MIM with its top edge on the PMOS tap line, or above it over the vdda rail
 # when longer than the reach; both plates stub down
 proc mim {name cell x side top bottom} {
-    global stubs pmos_taps cap_reach plates
+    global stubs pmos_taps cap_reach
     set parameters [cellname list property $cell parameters]
     set w [dict get $parameters w]
     set l [dict get $parameters l]
     set y [expr {$pmos_taps - min($l, $cap_reach) + $l / 2.0 - 0.2}]
     place $cell $name $x $y [expr {$side == 1 ? "" : "h"}]
-    set plates($name) [list [expr {$x - $side * 0.73}] $y [expr {$w / 2.0 - 0.2}]]
     lappend stubs [list $top    [expr {$x - $side * 0.73}]          $y metal4]
     lappend stubs [list $bottom [expr {$x + $side * ($w / 2.0 + 0.6)}] $y metal3]
 }
@@ -721,15 +783,36 @@ proc feed {kind net x} {
     }
 }
 
+# Supply across the whole channel, at the edges of the core and between the
+# input switches and the StrongARM, so that stubs on one side of it see
+# nothing of the other
+proc shield {kind net x} {
+    global vss_rail vdda_rail channel_bottom channel_top
+    if {$kind eq "nmos"} {
+        via via1 $x [mean $vss_rail] 0.3 0.3
+        rect metal1 [expr {$x - 0.15}] [lindex $vss_rail 0] [expr {$x + 0.15}] $channel_top
+    } else {
+        via via2 $x [mean $vdda_rail] 0.3 0.3
+        rect metal3 [expr {$x - 0.2}] $channel_bottom [expr {$x + 0.2}] [lindex $vdda_rail 1]
+    }
+}
+
+# Row placed so that its axis device lies on the axis; returns its ends
 proc row {kind table} {
-    global entry_gap nmos_taps pmos_taps
-    set x 0.5
+    global entry_gap nmos_taps pmos_taps axis_x shields
+    set start [expr {$axis_x - [offset $table]}]
+    set x $start
     foreach entry [split [string trim $table] \n] {
         lassign $entry name model w l nf gate source drain side
         lassign [extent $entry] left right
         set x [expr {$x + $left}]
         if {$name eq "feed"} {
             feed $kind $model $x
+        } elseif {$name in {shield guard}} {
+            shield $kind $model $x
+            if {$name eq "shield"} {
+                lappend shields $x
+            }
         } elseif {$model eq "cap_mim_m3_1"} {
             mim $name [part $model $w $l] $x $side $gate $source
         } else {
@@ -740,8 +823,8 @@ proc row {kind table} {
 
     # tap rings joined along the row, for the separate wells
     set taps [expr {$kind eq "nmos" ? $nmos_taps : $pmos_taps}]
-    rect locali 0.5 [expr {$taps - 0.085}] $x [expr {$taps + 0.085}]
-    return $x
+    rect locali $start [expr {$taps - 0.085}] $x [expr {$taps + 0.085}]
+    list $start $x
 }
 
 # Resistor strip along x from its left end; returns its head centres
@@ -773,24 +856,22 @@ proc column {net head y x} {
     }
 }
 
-# Head to the top plate of a MIM below, straight down on metal4
-proc plate_drop {head y x name} {
-    global plates
-    lassign $plates($name) centre bottom half
-    if {abs($x - $centre) > $half - 0.3} {
-        error "the head above $name misses its top plate"
+# Head straight down onto the nearest metal3 stub of its net in the PMOS row
+proc drop {net head y} {
+    global stubs
+    set x {}
+    foreach stub $stubs {
+        lassign $stub name at - layer
+        if {$name eq $net && $layer eq "metal3" && ($x eq {} || abs($at - $head) < abs($x - $head))} {
+            set x $at
+        }
     }
-    rect metal2 [expr {min($head - 0.9, $x - 0.3)}] [expr {$y - 0.25}] \
-                [expr {max($head + 0.9, $x + 0.3)}] [expr {$y + 0.25}]
-    rect metal4 [expr {$x - 0.3}] $bottom [expr {$x + 0.3}] [expr {$y + 0.3}]
-    via metal3 $x $y 0.6 0.6
-    via via3 $x $y 0.4 0.4
-    via via2 $x $y 0.3 0.3
+    column $net $head $y $x
 }
 
 # Metal2 tracks, stubs ending on them
 proc channel {tracks ends} {
-    global stubs channel_bottom channel_pitch channel_h
+    global stubs channel_bottom channel_pitch channel_h axis_x shields
     foreach stub $stubs {
         lappend spans([lindex $stub 0]) [lindex $stub 1]
     }
@@ -800,6 +881,35 @@ proc channel {tracks ends} {
 
     # inp and inn alike: one span, and stubs of both across both tracks
     set spans(inp) [set spans(inn) [concat $spans(inp) $spans(inn)]]
+
+    # Every net that reaches between the inner shields, but the pairs' own
+    # and the inputs, is drawn mirrored out to the outer ones, so that both
+    # sides of the core run beside the same metal.
+    set distances [lmap x $shields {expr {abs($x - $axis_x)}}]
+    set inner [tcl::mathfunc::min {*}$distances]
+    set outer [tcl::mathfunc::max {*}$distances]
+    set paired {gate1 gate2 pre1 pre2 plate1 plate2 x2 x1}
+    foreach net [array names spans] {
+        set low  [tcl::mathfunc::min {*}$spans($net)]
+        set high [tcl::mathfunc::max {*}$spans($net)]
+        if {$net ni [concat $paired inp inn] && $low < $axis_x + $inner && $high > $axis_x - $inner} {
+            set half [expr {max($axis_x - max($low, $axis_x - $outer), min($high, $axis_x + $outer) - $axis_x)}]
+            lappend spans($net) [expr {$axis_x - $half}] [expr {$axis_x + $half}]
+        }
+    }
+    foreach {one two} $paired {
+        set one_span [lmap x [list [tcl::mathfunc::max {*}$spans($one)] [tcl::mathfunc::min {*}$spans($one)]] {
+            format %.3f [expr {2 * $axis_x - $x}]}]
+        set two_span [lmap x [list [tcl::mathfunc::min {*}$spans($two)] [tcl::mathfunc::max {*}$spans($two)]] {
+            format %.3f $x}]
+        if {$one_span ne $two_span} {
+            error "$one and $two are not drawn mirrored: $one_span against $two_span"
+        }
+    }
+
+    # shield tracks across the core, tied to the vdda shields at both ends
+    set spans(shield) [list [expr {$axis_x - $outer}] [expr {$axis_x + $outer}]]
+
     foreach track $tracks index [lsearch -all $tracks *] {
         set y0 [expr {$channel_bottom + $index * $channel_pitch}]
         set last -1e9
@@ -813,6 +923,11 @@ proc channel {tracks ends} {
             set level($net) [list $y0 [expr {$y0 + $channel_h}]]
             set reach($net) $level($net)
             rect metal2 $left $y0 $right [expr {$y0 + $channel_h}]
+            if {$net eq "shield"} {
+                foreach x $spans(shield) {
+                    via via2 $x [mean $level($net)] 0.3 0.3
+                }
+            }
         }
     }
     foreach net [array names spans] {
@@ -848,10 +963,13 @@ proc channel {tracks ends} {
 }
 
 proc comparator {} {
-    global nmos_row pmos_row strips channel_tracks stubs comparator_pins
-    global vss_rail vdda_rail nmos_taps pmos_taps channel_bottom channel_pitch channel_h
-    global line_pitch column_pitch
+    global nmos_row pmos_row strips channel_tracks stubs comparator_pins comparator_span shields
+    global vss_rail vdda_rail nmos_taps pmos_taps channel_bottom channel_top channel_pitch channel_h
+    global line_pitch column_pitch axis_x
     set stubs {}
+    set shields {}
+    mirrored $nmos_row
+    mirrored $pmos_row
 
     # bands, from the generated parts
     set channel_bottom [expr {$nmos_taps + [depth $nmos_row]}]
@@ -859,25 +977,32 @@ proc comparator {} {
     set pmos_taps [expr {$channel_top + [depth $pmos_row]}]
     set vdda_rail [list [expr {$pmos_taps + 0.6}] [expr {$pmos_taps + 1.6}]]
     set lines [expr {[lindex $vdda_rail 1] + 1.2}]
-    foreach {name l left line first second} $strips {
+    foreach {name l centre line first second} $strips {
         set cells($name) [part res_high_po_0p35 0.35 $l]
     }
     load comparator
 
-    row nmos $nmos_row
-    set pmos_end [row pmos $pmos_row]
+    # rows on one axis
+    set axis_x [expr {0.5 + [offset $nmos_row]}]
+    lassign [row nmos $nmos_row] nmos_start nmos_end
+    lassign [row pmos $pmos_row] pmos_start pmos_end
+
+    # ends of the cell, past the rows and the resistors' vdda columns
+    set start [expr {min($nmos_start, $pmos_start)}]
+    set end [expr {max($nmos_end, $pmos_end)}]
+    foreach {name l centre line first second} $strips {
+        set start [expr {min($start, $axis_x + $centre - $l / 2.0 - 1.0 - $column_pitch)}]
+        set end [expr {max($end, $axis_x + $centre + $l / 2.0 + 1.0 + $column_pitch)}]
+    }
+    set land [expr {$pmos_end + 1.0}]
+    set column(left) [expr {$start - 1.0}]
+    set column(right) [expr {max($end, $land + 1.5) + 1.0}]
 
     # resistor lines, columns outward from both ends
-    set right [tcl::mathfunc::max {*}[lmap {name l left line first second} $strips {expr {$left + $l + 4.1}}]]
-    set top_line [expr {$lines + [tcl::mathfunc::max {*}[lmap {name l left line first second} $strips {set line}]] * $line_pitch}]
-    if {$right < $pmos_end + 1.0} {
-        error "resistor columns cross the PMOS row"
-    }
-    set column(left) -1.0
-    set column(right) [expr {$right + 1.0}]
-    foreach {name l left line first second} $strips {
+    set top_line [expr {$lines + [tcl::mathfunc::max {*}[lmap {name l centre line first second} $strips {set line}]] * $line_pitch}]
+    foreach {name l centre line first second} $strips {
         set y [expr {$lines + $line * $line_pitch}]
-        set heads [strip $name $cells($name) $left $y]
+        set heads [strip $name $cells($name) [expr {$axis_x + $centre - $l / 2.0 - 2.05}] $y]
         foreach net [list $first $second] head $heads side {left right} sign {-1 1} {
             switch $net {
                 join {
@@ -890,8 +1015,9 @@ proc comparator {} {
                 vdda {
                     column $net $head $y [expr {$head + $sign * $column_pitch}]
                 }
-                bias_tail {
-                    plate_drop $head $y [expr {$head + $sign * $column_pitch}] XCB
+                pre1 -
+                pre2 {
+                    drop $net $head $y
                 }
                 default {
                     column $net $head $y $column($side)
@@ -906,22 +1032,19 @@ proc comparator {} {
     # channel, rails and pins
     set start [expr {$column(left) + $column_pitch - 0.7}]
     set end [expr {$column(right) - $column_pitch + 0.7}]
-    # The tail's track reaches left over gate1's stubs as well, so that both
-    # gates cross it alike and a common-mode step on the tail reaches them equally.
-    set gate1_x [tcl::mathfunc::min {*}[lmap stub [lsearch -all -inline -index 0 $stubs gate1] {lindex $stub 1}]]
-    set level [channel $channel_tracks [list clk $end out $end tail_p $gate1_x]]
+    set level [channel $channel_tracks [list clk $end out $start]]
+    set comparator_span [list $start $end]
     pin vss  metal2 $start [lindex $vss_rail 0]  $end [lindex $vss_rail 1]
     pin vdda metal2 $start [lindex $vdda_rail 0] $end [lindex $vdda_rail 1]
-    foreach net {clk out} {
+    foreach net {clk out} x [list $end $start] {
         lassign [dict get $level $net] y0 y1
-        set comparator_pins($net) [list metal2 [expr {$end - 0.5}] $y0 [expr {$end + 0.5}] $y1]
+        set comparator_pins($net) [list metal2 [expr {$x - 0.5}] $y0 [expr {$x + 0.5}] $y1]
     }
     foreach net {nbias clk out} {
         pin $net {*}$comparator_pins($net)
     }
 
     # landing for the vdda strap, on the rail between the rows and the columns
-    set land [expr {($pmos_end + $right) / 2}]
     set comparator_pins(vdda) [list metal2 [expr {$land - 0.5}] [lindex $vdda_rail 0] \
                                            [expr {$land + 0.5}] [lindex $vdda_rail 1]]
 }
@@ -939,7 +1062,7 @@ proc turned {layer x0 y0 x1 y1} {
 
 proc sar_core {} {
     global dac_pins edge vdac_track bank vdda_low vdda_high
-    global comparator_pins comparator_at vss_rail
+    global comparator_pins comparator_at comparator_span vss_rail
     load sar_core
     place dac Xdac 0 0
 
@@ -950,42 +1073,44 @@ proc sar_core {} {
         }
     }
 
-    # comparator beside the ladder, its inn feed in line with vdac
-    set vdac_y [mean $vdac_track]
-    lassign $comparator_pins(inn) - left - right
+    # comparator beside the ladder, its vdda landing in line with the top bank rail
+    set strap_y [expr {$bank(top) + ($vdda_low + $vdda_high) / 2}]
+    lassign $comparator_pins(vdda) - left - right
     set x0 [expr {$edge + 5.0}]
-    set y0 [expr {$vdac_y - ($left + $right) / 2}]
+    set y0 [expr {$strap_y - ($left + $right) / 2}]
     set comparator_at [list $x0 $y0]
     place comparator Xcomparator $x0 $y0 90v
 
-    # vdac and ain alike, straight on metal1
+    # vdac and ain alike, straight on metal1, and vdac up from its track on metal2
+    set vdac_y [mean $vdac_track]
     foreach port {vdac ain} feed {inn inp} {
         lassign [turned {*}$comparator_pins($feed)] layer - bottom right top
         set y [expr {($bottom + $top) / 2}]
         rect metal1 [expr {$edge + 3.2}] [expr {$y - 0.2}] $right [expr {$y + 0.2}]
         pin $port metal1 [expr {$edge + 3.2}] [expr {$y - 0.2}] [expr {$edge + 3.8}] [expr {$y + 0.2}]
+        set feed_y($port) $y
     }
-    via via1 [expr {$edge + 3.6}] $vdac_y 0.3 0.3
+    rect metal2 [expr {$edge + 3.4}] [expr {min($vdac_y, $feed_y(vdac)) - 0.2}] \
+                [expr {$edge + 3.8}] [expr {max($vdac_y, $feed_y(vdac)) + 0.2}]
+    via via1 [expr {$edge + 3.6}] $feed_y(vdac) 0.3 0.3
 
     # vss bridges from the ladder's spine
-    foreach u {20 110 200} {
-        set y [expr {$y0 + $u}]
+    lassign $comparator_span start end
+    foreach share {0.1 0.5 0.9} {
+        set y [expr {$y0 + $start + $share * ($end - $start)}]
         rect metal3 [expr {$edge + 0.5}] [expr {$y - 1.0}] [expr {$x0 + [lindex $vss_rail 1]}] [expr {$y + 1.0}]
         via via2 [expr {$x0 + [mean $vss_rail]}] $y 0.6 1.6
     }
 
-    # vdda strap on metal4 from the top bank rail, along the comparator's rail
-    # to a landing clear of the MIM capacitors and resistor columns
-    set y [expr {$bank(top) + ($vdda_low + $vdda_high) / 2}]
-    lassign [turned {*}$comparator_pins(vdda)] - left bottom right top
+    # vdda strap on metal4 from the top bank rail straight across to the
+    # comparator's landing, clear of the MIM capacitors and resistor columns
+    lassign [turned {*}$comparator_pins(vdda)] - left - right
     set x [expr {($left + $right) / 2}]
-    set land [expr {($bottom + $top) / 2}]
-    rect metal4 [expr {$edge - 3.6}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
-    rect metal4 [expr {$x - 0.5}] $land [expr {$x + 0.5}] $y
-    via via3 [expr {$edge - 3.0}] $y 0.6 0.6
-    via metal3 $x $land 0.8 0.8
-    via via3 $x $land 0.6 0.6
-    via via2 $x $land 0.6 0.6
+    rect metal4 [expr {$edge - 3.6}] [expr {$strap_y - 0.5}] [expr {$x + 0.5}] [expr {$strap_y + 0.5}]
+    via via3 [expr {$edge - 3.0}] $strap_y 0.6 0.6
+    via metal3 $x $strap_y 0.8 0.8
+    via via3 $x $strap_y 0.6 0.6
+    via via2 $x $strap_y 0.6 0.6
 
     # comparator ports
     foreach {port net} {nbias nbias cmp_clk clk cmp out} {

@@ -48,7 +48,7 @@ CROSSINGS = (
 )
 
 BENCHES = ("stability", "startup", "front_end", "cmp_offset", "dac_settling", "dnl",
-           "cmp_offset_drift", "cmp_noise")
+           "cmp_offset_drift", "cmp_noise", "conversion12")
 
 CROSSINGS_FOLDER = Path("build/crossings")
 CROSSINGS_FILE   = CROSSINGS_FOLDER / "tabard_therm_crossings.toml"

@@ -25,7 +25,7 @@ table.
 | Block | File | Content |
 |---|---|---|
 | bridge | ip/bridge.spice | PMOS switch and two half-bridges, 20 kOhm arms balanced near 68 C |
-| gain_network | ip/gain_network.spice | Gain of 11 in high_po, mid-scale divider, 1.5 pF MIM on the output |
+| gain_network | ip/gain_network.spice | Gain of 12 in high_po, mid-scale divider, 1.5 pF MIM on the output |
 | opamp | ip/opamp.spice | Two-stage Miller op-amp, lvt PMOS input pair with cascodes |
 | bias | ip/bias.spice | Beta multiplier, K = 4, with start-up and enable clamps; gives ibias to the op-amp and nbias to the comparator |
 | sar_core | ip/sar_core.spice, ip/dac.spice, ip/comparator.spice | R-2R ladder on vdda with its switches; auto-zeroed preamplifier biased from nbias and coupled through 100 fF, StrongARM and NAND latch; drawn by layout/sar_core.tcl |

@@ -8,7 +8,7 @@ Tabard-therm converts die temperature to a 10-bit code for the thermal
 protection of a power stage. A Wheatstone bridge of res_high_po against
 res_generic_po, fed from the analog supply through a PMOS switch, gives a
 differential voltage that grows with temperature, since the two poly layers
-have different temperature coefficients. A difference amplifier of gain 11
+have different temperature coefficients. A difference amplifier of gain 12
 on a two-stage Miller op-amp moves it to the converter's range around half
 the supply. An R-2R ladder referenced to the same supply, an auto-zeroed
 StrongARM comparator and SAR logic convert it in 12 cycles of an 8 MHz

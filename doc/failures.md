@@ -424,3 +424,59 @@ its fix, newest last.
 - Fix: the search starts over +/-10.24 mV and, where a result lands on a
   window's edge, searches again over +/-40.96 mV; only an edge result there
   fails.
+
+## 36 Preamplifier noise doubled with half the load
+
+- Symptom: with the load resistors halved (149 to 74 um) and the pair and
+  tail doubled, the preamplifier's gain held at 8.6 but its noise over its
+  bandwidth rose from 0.37 to 0.70 mV at tt, and cmp_noise at ff_hot
+  reached 1.08 mV against 1.0 (cmp_noise bench, schematic core).
+- Cause: the loads' own distributed capacitance, not the devices, set the
+  preamplifier's pole. It grows with the strip's length, so half the length
+  moved the pole from about 35 to about 300 MHz, and the noise bandwidth
+  with it.
+- Fix: a 3.5 by 3.5 um MIM capacitor from each of pre1 and pre2 to vss sets
+  the time constant near 2.7 ns, a quarter of the strobe delay's RC. cmp_noise
+  then read 0.53, 0.41 and 0.73 mV at tt, ss_cold and ff_hot with the
+  strobe 9.6, 13.1 and 7.7 ns after cmp_clk (schematic core).
+
+## 37 Comparator offset of -0.9 mV from the drawn core
+
+- Symptom: without mismatch the extracted comparator read -0.90 mV at
+  0.69 V common mode and -0.74 to -0.94 mV at the other five codes
+  (cmp_offset bench, tt, `--samples 0`), while its schematic read -0.02 mV.
+- Cause: the drawn core couples the floating gates unequally to nets that
+  switch after the auto-zero opens: 0.035 fF from hold into gate1 against
+  0.164 fF into gate2, 0.598 against 0.656 fF from clk_b, and 1.92 against
+  1.55 fF from each pre node to its own gate. With about 140 fF on a gate,
+  0.1 fF of difference on a 1.8 V edge is about 1 mV.
+
+## 38 Code noise over 0.8 LSB at ff_hot
+
+- Symptom: the first estimate of the code noise (cmp_noise bench, front
+  end at ain from .noise, schematic) gave 0.65, 0.53 and 0.82 LSB at tt,
+  ss_cold and ff_hot, and 0.81 LSB at the crossing ff_hot_low_vdd, whose
+  LSB is 1.66 mV.
+- Cause: at ff_hot ain carried 1.34 mV rms over the loop's bandwidth: the
+  gain network's resistors 1.0 mV, the op-amp 0.78 mV (its NMOS load mirror
+  more than its input pair) and the bridge 0.42 mV, beside the
+  comparator's 0.73 mV.
+- Fix: the op-amp's Miller capacitor grew from 28 to 36 um square (1.6 to
+  2.6 pF), which narrows the loop. At ff_hot the code noise fell to about
+  0.67 LSB and at ff_hot_low_vdd to 0.74 LSB; the phase margin rose from 61
+  to 74 deg at ff_hot, and the longest wake-up, at ss_hot, became 1.70 us
+  against the 2 us before the first start. A 32 um capacitor left
+  ff_hot_low_vdd at 0.81 LSB.
+
+## 39 Noise bench hold set by the corner
+
+- Symptom: the hold of failure 26, the auto-zero switches held 0.5 V beyond
+  their threshold, reached 8.5e-9 S at a skewed corner at 125 C against the
+  bench's own stop at 1e-8 S, and at -40 C left a gate 140 mV from pre1.
+- Cause: how far a switch in subthreshold conducts depends on the corner.
+- Fix: the amplifying phase's .noise runs with the clock high, the switches
+  off as in the real phase, and tabard/noise.py ties each gate to its own
+  pre node through 1 GOhm without noise in its copy of the netlist, a
+  measurement aid only. The gate then sits within 0.26 to 0.63 mV of pre
+  with gm within 0.01% at tt, ss_cold and ff_hot, and the hold's corner
+  stays near 10 to 13 kHz (schematic core).
