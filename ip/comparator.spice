@@ -50,16 +50,16 @@ XMK1  connect_b  clk_d      nand1 vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=
 XMK2  nand1      delay1     vss   vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMK3  connect_b  clk_d      vdda  vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMK4  connect_b  delay1     vdda  vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMK5  connect    connect_b  vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMK6  connect    connect_b  vdda  vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMK5  connect    connect_b  vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58   $ connect carries about 80 fF of drawn wiring
+XMK6  connect    connect_b  vdda  vdda sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58
 
 * hold, delay0 and amplify_b
-XMJ1  hold_b     delay0     nand3 vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMJ2  nand3      amplify_b  vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMJ3  hold_b     delay0     vdda  vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMJ4  hold_b     amplify_b  vdda  vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMJ5  hold       hold_b     vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMJ6  hold       hold_b     vdda  vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMJ1  hold_b     delay0     nand3 vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMJ2  nand3      amplify_b  vss   vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMJ3  hold_b     delay0     vdda  vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMJ4  hold_b     amplify_b  vdda  vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMJ5  hold       hold_b     vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58   $ hold and hold_b carry about 40 fF each
+XMJ6  hold       hold_b     vdda  vdda sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58
 
 * strobe, clk_d and delay3
 XMT1  strobe_b   clk_d      nand2 vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
@@ -145,17 +145,17 @@ XMH2  pre1       hold_b     pre2 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0
 * ---------------------------------------------------------------------------
 
 * input pair, crossed: pre2 is the high side when inp is high
-* Keep the tail weak. With a strong tail the integration took under 0.1 ns,
+* Keep the tail moderate. A much stronger one integrated in under 0.1 ns,
 * and a transient at 0.1 ns steps then decided against a 13 mV input.
-XMN0  tail_n     strobe     vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ integration near 0.5 ns
-XMN1  x1         pre2       tail_n vss  sky130_fd_pr__nfet_01v8 w=1    l=0.3  ad=0.29   as=0.29   pd=2.58 ps=2.58   $ small, light load on the preamplifier
-XMN2  x2         pre1       tail_n vss  sky130_fd_pr__nfet_01v8 w=1    l=0.3  ad=0.29   as=0.29   pd=2.58 ps=2.58
+XMN0  tail_n     strobe     vss    vss  sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29   as=0.29   pd=2.58 ps=2.58   $ empties the drawn tail_n, about 25 fF, within 1 ns
+XMN1  x1         pre2       tail_n vss  sky130_fd_pr__nfet_01v8 w=2    l=0.3  ad=0.58   as=0.58   pd=4.58 ps=4.58   $ a few fF beside the 30 fF on each preamplifier output
+XMN2  x2         pre1       tail_n vss  sky130_fd_pr__nfet_01v8 w=2    l=0.3  ad=0.58   as=0.58   pd=4.58 ps=4.58
 
 * cross-coupled pair
-XML1  o1         o2         x1     vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
-XML2  o2         o1         x2     vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
-XML3  o1         o2         vdda   vdda sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58
-XML4  o2         o1         vdda   vdda sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58
+XML1  o1         o2         x1     vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58   $ o1 and o2 cross the mirrored core, about 40 fF each
+XML2  o2         o1         x2     vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58
+XML3  o1         o2         vdda   vdda sky130_fd_pr__pfet_01v8 w=3    l=0.15 ad=0.87   as=0.87   pd=6.58 ps=6.58
+XML4  o2         o1         vdda   vdda sky130_fd_pr__pfet_01v8 w=3    l=0.15 ad=0.87   as=0.87   pd=6.58 ps=6.58
 
 * reset
 XMR1  o1         strobe     vdda   vdda sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
@@ -171,12 +171,12 @@ XMR4  x2         strobe     vdda   vdda sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad
 * Drive the latch through inverters. Loaded straight by the nand gates, o1
 * and o2 saw a load that depends on the held state, and the last decision
 * pulled the next one by up to 20 mV.
-XMU1  o1_b       o1         vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ small, light load on o1
-XMU2  o1_b       o1         vdda   vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMU1  o1_b       o1         vss    vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58   $ drives about 35 fF of wiring to the latch
+XMU2  o1_b       o1         vdda   vdda sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
 XMU3  set_b      o1_b       vss    vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
 XMU4  set_b      o1_b       vdda   vdda sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58
-XMU5  o2_b       o2         vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMU6  o2_b       o2         vdda   vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMU5  o2_b       o2         vss    vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+XMU6  o2_b       o2         vdda   vdda sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
 XMU7  reset_b    o2_b       vss    vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
 XMU8  reset_b    o2_b       vdda   vdda sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58
 

@@ -483,11 +483,11 @@ set nmos_row {
               XMS3    nfet_01v8      1     0.15  1   set_b       stack1  q           1
               XMU7    nfet_01v8      1     0.15  1   o2_b        vss     reset_b     1
               XMU3    nfet_01v8      1     0.15  1   o1_b        vss     set_b       1
-              XMN0    nfet_01v8      0.42  1     1   strobe      vss     tail_n      1
+              XMN0    nfet_01v8      1     0.5   1   strobe      vss     tail_n      1
               shield  vss
-              XMU5    nfet_01v8      0.42  0.15  1   o2          vss     o2_b       -1
-              XML2    nfet_01v8      1     0.15  1   o1          x2      o2         -1
-              XMN2    nfet_01v8      1     0.3   1   pre1        tail_n  x2          1
+              XMU5    nfet_01v8      1     0.15  1   o2          vss     o2_b       -1
+              XML2    nfet_01v8      2     0.15  1   o1          x2      o2         -1
+              XMN2    nfet_01v8      2     0.3   1   pre1        tail_n  x2          1
               guard   vss
               feed    inp
               XMB1    nfet_01v8_lvt  0.42  0.15  1   connect     inp     plate1      1
@@ -503,17 +503,17 @@ set nmos_row {
               XMB3    nfet_01v8_lvt  0.42  0.15  1   connect     inn     plate2     -1
               feed    inn
               guard   vss
-              XMN1    nfet_01v8      1     0.3   1   pre2        tail_n  x1         -1
-              XML1    nfet_01v8      1     0.15  1   o2          x1      o1          1
-              XMU1    nfet_01v8      0.42  0.15  1   o1          vss     o1_b        1
+              XMN1    nfet_01v8      2     0.3   1   pre2        tail_n  x1         -1
+              XML1    nfet_01v8      2     0.15  1   o2          x1      o1          1
+              XMU1    nfet_01v8      1     0.15  1   o1          vss     o1_b        1
               shield  vss
               XMT5    nfet_01v8      1     0.15  1   strobe_b    vss     strobe      1
               XMT1    nfet_01v8      1     0.15  1   clk_d       nand2   strobe_b    1
               XMT2    nfet_01v8      1     0.15  1   delay3      vss     nand2       1
-              XMJ5    nfet_01v8      0.42  0.15  1   hold_b      vss     hold        1
-              XMJ1    nfet_01v8      0.42  0.15  1   delay0      nand3   hold_b      1
-              XMJ2    nfet_01v8      0.42  0.15  1   amplify_b   vss     nand3       1
-              XMK5    nfet_01v8      0.42  0.15  1   connect_b   vss     connect     1
+              XMJ5    nfet_01v8      1     0.15  1   hold_b      vss     hold        1
+              XMJ1    nfet_01v8      0.84  0.15  1   delay0      nand3   hold_b      1
+              XMJ2    nfet_01v8      0.84  0.15  1   amplify_b   vss     nand3       1
+              XMK5    nfet_01v8      1     0.15  1   connect_b   vss     connect     1
               XMK1    nfet_01v8      0.84  0.15  1   clk_d       nand1   connect_b   1
               XMK2    nfet_01v8      0.84  0.15  1   delay1      vss     nand1       1
               XMD7    nfet_01v8      0.42  0.15  1   delay1_b    vss     delay1      1
@@ -537,8 +537,8 @@ set pmos_row {
               XMU8    pfet_01v8      2     0.15  1   o2_b        vdda    reset_b     1
               XMU4    pfet_01v8      2     0.15  1   o1_b        vdda    set_b       1
               shield  vdda
-              XMU6    pfet_01v8      0.42  0.15  1   o2          vdda    o2_b       -1
-              XML4    pfet_01v8      2     0.15  1   o1          vdda    o2         -1
+              XMU6    pfet_01v8      1     0.15  1   o2          vdda    o2_b       -1
+              XML4    pfet_01v8      3     0.15  1   o1          vdda    o2         -1
               XMR2    pfet_01v8      1     0.15  1   strobe      vdda    o2         -1
               XMR4    pfet_01v8      1     0.15  1   strobe      vdda    x2         -1
               guard   vdda
@@ -556,17 +556,17 @@ set pmos_row {
               guard   vdda
               XMR3    pfet_01v8      1     0.15  1   strobe      vdda    x1          1
               XMR1    pfet_01v8      1     0.15  1   strobe      vdda    o1          1
-              XML3    pfet_01v8      2     0.15  1   o2          vdda    o1          1
-              XMU2    pfet_01v8      0.42  0.15  1   o1          vdda    o1_b        1
+              XML3    pfet_01v8      3     0.15  1   o2          vdda    o1          1
+              XMU2    pfet_01v8      1     0.15  1   o1          vdda    o1_b        1
               shield  vdda
               XCB     cap_mim_m3_1   7     7     1   bias_tail   vss     -           1
               XMT6    pfet_01v8      2     0.15  1   strobe_b    vdda    strobe      1
               XMT3    pfet_01v8      1     0.15  1   clk_d       vdda    strobe_b    1
               XMT4    pfet_01v8      1     0.15  1   delay3      vdda    strobe_b    1
-              XMJ6    pfet_01v8      0.84  0.15  1   hold_b      vdda    hold        1
-              XMJ3    pfet_01v8      0.42  0.15  1   delay0      vdda    hold_b      1
-              XMJ4    pfet_01v8      0.42  0.15  1   amplify_b   vdda    hold_b      1
-              XMK6    pfet_01v8      0.84  0.15  1   connect_b   vdda    connect     1
+              XMJ6    pfet_01v8      2     0.15  1   hold_b      vdda    hold        1
+              XMJ3    pfet_01v8      0.84  0.15  1   delay0      vdda    hold_b      1
+              XMJ4    pfet_01v8      0.84  0.15  1   amplify_b   vdda    hold_b      1
+              XMK6    pfet_01v8      2     0.15  1   connect_b   vdda    connect     1
               XMK3    pfet_01v8      0.84  0.15  1   clk_d       vdda    connect_b   1
               XMK4    pfet_01v8      0.84  0.15  1   delay1      vdda    connect_b   1
               XMD8    pfet_01v8      0.42  0.15  1   delay1_b    vdda    delay1      1
@@ -609,17 +609,18 @@ set channel_tracks {
     {out stack2 stack1 inn strobe_b delay0_b delay_rc}
     {q_b set_b inp nand2 nand3 nand1 clk}
     {q plate1 plate2 delay3}
-    bias_tail
     {reset_b gate1 gate2 delay0 delay3_b}
     {tail_p amplify_b}
     {pre1 pre2 amplify_rc}
     vss
+    bias_tail
     shield
     o2
     o1
     shield
     {x2 x1}
     tail_n
+    shield
     strobe
     o1_b
     o2_b

@@ -5,7 +5,8 @@
 
 The conversion bench at -40, 27 and 125 C at each corner is the sweep's run
 there, and conversion12 runs at each corner's own temperature. A pair holds
-when both caps give the same code and code errors within 0.05 LSB.
+when both caps give the same code, code errors within 0.05 LSB and
+comparator decision times within 0.5 ns, one step of the adopted cap.
 """
 
 import argparse
@@ -30,8 +31,9 @@ ADOPTED_CAP   = "0.5n"
 CORNERS       = ("tt", "ss_cold", "ff_hot")
 TEMPERATURES  = (-40, 27, 125)
 ERROR_LSB     = 0.05
+DECISION_NS   = 0.5
 
-NEEDED = ("code", "code_error_lsb", "conv_time_us")
+NEEDED = ("code", "code_error_lsb", "conv_time_us", "cmp_decision_ns")
 
 
 class StepCheckError(RuntimeError):
@@ -93,8 +95,9 @@ def execute(run):
 def compare(results, corners):
     lines = [
         "| Bench | Corner | Temperature | Code 0.1 ns | Code 0.5 ns | Error 0.1 ns | "
-        "Error 0.5 ns | Time 0.1 ns | Time 0.5 ns | Run 0.1 ns | Run 0.5 ns | Holds |",
-        "|---|---|---|---|---|---|---|---|---|---|---|---|",
+        "Error 0.5 ns | Decision 0.1 ns | Decision 0.5 ns | Time 0.1 ns | Time 0.5 ns | "
+        "Run 0.1 ns | Run 0.5 ns | Holds |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     failures = 0
     for reference in planned_runs(corners):
@@ -103,12 +106,14 @@ def compare(results, corners):
         adopted = Run(reference.bench, reference.corner, reference.temperature, ADOPTED_CAP)
         (slow, slow_seconds), (fast, fast_seconds) = results[reference], results[adopted]
         holds = (slow["code"] == fast["code"]
-                 and abs(slow["code_error_lsb"] - fast["code_error_lsb"]) <= ERROR_LSB)
+                 and abs(slow["code_error_lsb"] - fast["code_error_lsb"]) <= ERROR_LSB
+                 and abs(slow["cmp_decision_ns"] - fast["cmp_decision_ns"]) <= DECISION_NS)
         failures += not holds
         temperature = "corner" if reference.temperature is None else f"{reference.temperature} C"
         lines.append(
             f"| {reference.bench} | {reference.corner} | {temperature} | {slow['code']:.0f} | "
             f"{fast['code']:.0f} | {slow['code_error_lsb']:.4f} | {fast['code_error_lsb']:.4f} | "
+            f"{slow['cmp_decision_ns']:.2f} ns | {fast['cmp_decision_ns']:.2f} ns | "
             f"{slow['conv_time_us']:.4f} us | {fast['conv_time_us']:.4f} us | "
             f"{slow_seconds / 60:.1f} min | {fast_seconds / 60:.1f} min | {'yes' if holds else 'no'} |")
     return lines, failures

@@ -12,7 +12,8 @@ def results_for(corners, change=None):
     """Equal figures at both caps, with one run's figures changed."""
     results = {}
     for run in stepcheck.planned_runs(corners):
-        figures = {"code": 392.0, "code_error_lsb": 0.25, "conv_time_us": 1.4379}
+        figures = {"code": 392.0, "code_error_lsb": 0.25, "conv_time_us": 1.4379,
+                   "cmp_decision_ns": 25.0}
         if change and run == change[0]:
             figures.update(change[1])
         results[run] = (figures, 60.0)
@@ -35,6 +36,13 @@ def test_other_code_fails_either_way(cap):
 def test_code_error_within_band(error, failures):
     changed = (Run("conversion12", "tt", None, stepcheck.ADOPTED_CAP), {"code_error_lsb": error})
     assert stepcheck.compare(results_for(("tt",), changed), ("tt",))[1] == failures
+
+
+@pytest.mark.parametrize("decision, failures", [(25.4, 0), (25.6, 1), (24.4, 1), (24.6, 0)])
+def test_decision_within_one_step(decision, failures):
+    changed = (Run("conversion", "ff_hot", -40, stepcheck.REFERENCE_CAP),
+               {"cmp_decision_ns": decision})
+    assert stepcheck.compare(results_for(("ff_hot",), changed), ("ff_hot",))[1] == failures
 
 
 def test_runs_cover_sweep_and_conversions():

@@ -480,3 +480,41 @@ its fix, newest last.
   measurement aid only. The gate then sits within 0.26 to 0.63 mV of pre
   with gm within 0.01% at tt, ss_cold and ff_hot, and the hold's corner
   stays near 10 to 13 kHz (schematic core).
+- Fix: the comparator is drawn again as a mirrored core: the preamplifier,
+  its auto-zero and input switches and the StrongARM lie mirrored about
+  XMH1 and XMH2 between supply shields, every net that enters the core is
+  drawn across it mirrored, and o1 and o2 run between shield tracks. Every
+  switching net then couples into gate1 and gate2 alike within 0.001 fF,
+  and the offset read -0.02, -0.10 and -0.14 mV at tt, ss_cold and ff_hot
+  (cmp_offset bench, extracted core, `--samples 0`). A first mirrored
+  layout read +7.7 mV: the strobe track ran beside o1 alone.
+
+## 40 Decisions lost on the mirrored core at 12 MHz
+
+- Symptom: on the first mirrored core, conversion12 at ff_hot gave code
+  639 for 735 with decisions up to 42 ns after cmp_clk, and at tt and
+  ss_cold one of the ten decisions never came (the decision measure found
+  no split); the StrongARM took 23 ns and more to split 65 mV.
+- Cause: bias_tail, the preamplifier tail's gate behind 100 kOhm, ran on a
+  track between delay3 and delay0 and took 8.4 and 5.0 fF from them. Their
+  edges raised the tail current during the amplifying phase, so the
+  preamplifier's outputs fell from 1.1 to about 0.7 V and starved the
+  StrongARM's input pair.
+- Fix: bias_tail runs between the vss track and a shield, away from every
+  delay line, and a shield separates tail_n from strobe. The outputs then
+  stayed near 1.04 V at the strobe, and function_12mhz read 0.11, 0.31 and
+  0.43 LSB at tt, ss_cold and ff_hot.
+
+## 41 Decision 37 ns after cmp_clk at ss_cold
+
+- Symptom: with bias_tail mended, cmp_decision_ns of conversion12 read
+  29.4, 37.1 and 31.0 ns at tt, ss_cold and ff_hot, against 33 ns.
+- Cause: the mirrored core puts the StrongARM's halves on either side of
+  the preamplifier, so tail_n carries 26 fF of wiring (5 fF before), o1 and
+  o2 42 fF (32 fF) and the inverters after them 36 fF (12 fF), all driven by
+  the former minimum devices. The phase logic drives 40 to 80 fF on
+  connect, hold and hold_b with minimum gates.
+- Fix: StrongARM tail 1 by 0.5 um, input pair and NMOS latch 2 um, PMOS
+  latch 3 um, the inverters after o1 and o2 1 um; connect, hold and
+  hold_b drivers doubled. The StrongARM alone brought the decision to 22.9,
+  30.9 and 20.7 ns.
