@@ -14,7 +14,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-DRAWN_CORE_UM2 = 114008   # sar_core bounding box, signoff/sar_core.toml run
+DRAWN_CORE_UM2 = 114916   # sar_core bounding box, signoff/sar_core.toml run
 
 BLOCKS = {
     "bridge":       ["ip/bridge.spice"],

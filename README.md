@@ -52,7 +52,7 @@ operating conditions, characteristics, timing, the transfer with its
 one-point correction, noise, supply current, area and open items.
 
 The table below gives the worst figure of every row over the corners tt,
-ss_cold and ff_hot, from the CI run of commit bbb48d7 (`bash .ci/run` from
+ss_cold and ff_hot, from the CI run of commit 1e636a3 (`bash .ci/run` from
 a clean clone with an empty HOME, which runs
 `signoff run signoff/tabard_therm.toml`). The last column says what was
 simulated. In every bench that holds sar_core it is the netlist extracted
@@ -68,62 +68,73 @@ out).
 
 | Row | Limit | Figure | Where | Bench | Source |
 |---|---|---|---|---|---|
-| conversion_time | at most 1.5 us | 1.438 us | ss_cold | conversion | whole circuit, extracted core |
-| function_typical | at most 1.5 LSB | 0.2661 LSB | tt | conversion | whole circuit, extracted core |
-| function | at most 1.5 LSB | 0.563 LSB | ss_cold | conversion | whole circuit, extracted core |
-| supply_current | at most 600 uA | 391.4 uA | tt | conversion | whole circuit, extracted core |
-| temperature_error | at most 3 C | 0.8191 C | ff_hot | sweep | whole circuit, extracted core |
-| slope | at least 2.5 LSB/C | 2.806 LSB/C | ss_cold | sweep | whole circuit, extracted core |
-| code_low | at least 16 LSB | 181 LSB | tt | sweep | whole circuit, extracted core |
-| code_high | at most 1007 LSB | 808 LSB | ss_cold | sweep | whole circuit, extracted core |
+| conversion_time | at most 1.5 us | 1.4382 us | ss_cold | conversion | whole circuit, extracted core |
+| function_typical | at most 1.5 LSB | 0.11509 LSB | tt | conversion | whole circuit, extracted core |
+| function | at most 1.5 LSB | 0.42791 LSB | ff_hot | conversion | whole circuit, extracted core |
+| supply_current | at most 600 uA | 390.34 uA | tt | conversion | whole circuit, extracted core |
+| temperature_error | at most 3 C | 0.77724 C | ss_cold | sweep | whole circuit, extracted core |
+| slope | at least 2.5 LSB/C | 3.0612 LSB/C | ss_cold | sweep | whole circuit, extracted core |
+| code_low | at least 16 LSB | 150 LSB | tt | sweep | whole circuit, extracted core |
+| code_high | at most 1007 LSB | 834 LSB | ss_cold | sweep | whole circuit, extracted core |
 | model_agreement | at most 2 LSB | 0 LSB | tt | sweep | model against the whole circuit, extracted core |
-| dnl | at most 0.9 LSB | 0.4498 LSB | tt sample 2 (of 20) | dnl | extracted core |
-| phase_margin | at least 55 deg | 60.28 deg | ff_hot | stability | schematic, extracted core as load |
-| startup | at most 10 us | 0.2401 us | ss_cold | startup | schematic |
-| logic_bench | at most 0  | 0 | tt | logic | RTL and model in Icarus |
-| logic_reset | at most 0  | 0 | tt | logic | RTL and model in Icarus |
+| dnl | at most 0.9 LSB | 0.4447 LSB | tt sample 19 (of 20) | dnl | extracted core |
+| phase_margin | at least 55 deg | 73.52 deg | ff_hot | stability | schematic, extracted core as load |
+| startup | at most 10 us | 0.33173 us | ss_cold | startup | schematic |
+| logic_bench | at most 0 | 0 | tt | logic | RTL and model in Icarus |
+| logic_reset | at most 0 | 0 | tt | logic | RTL and model in Icarus |
 | setup_slack | at least 0 ns | 0.4706 ns | tt | flow | routed logic, OpenSTA |
 | hold_slack | at least 0 ns | 0.1192 ns | tt | flow | routed logic, OpenSTA |
-| route_violations | at most 0  | 0 | tt | flow | routed logic, OpenSTA |
-| temperature_error_raw (stretch) | none | 54.38 C | ss_cold | sweep | whole circuit, extracted core |
-| temperature_error_stretch (stretch) | at most 1.5 C | 0.8191 C | ff_hot | sweep | whole circuit, extracted core |
-| conversion_time_12mhz (stretch) | at most 1 us | 0.959 us | ss_cold | conversion12 | whole circuit, extracted core |
-| function_12mhz (stretch) | at most 1.5 LSB | 67.42 LSB | ss_cold | conversion12 | whole circuit, extracted core |
-| model_full_range (own row) | at least 2.5 LSB/C | 2.6 LSB/C | tt | model | model fitted to block runs (extracted core, schematic front end) |
-| model_temp_error_mismatch (own row) | at most 3 C | 0.9031 C | tt sample 3 (of 20) | model | model fitted to block runs (extracted core, schematic front end) |
-| dac_settling (own row) | at most 0.25 LSB | 0.0206 LSB | tt | dac_settling | extracted core |
-| cmp_offset_cm (own row) | at most 2 mV | 0.36 mV | tt sample 1 (of 10) | cmp_offset | extracted core |
-| cmp_gate_margin (own row) | at least 0 mV | 105.8 mV | ss_cold | conversion | whole circuit, extracted core |
-| slope_local (own row) | at least 2.5 LSB/C | 2.611 LSB/C | ss_cold | sweep | whole circuit, extracted core |
-| cmp_offset_drift (own row) | at most 1 mV | 0.72 mV | tt sample 6 (of 10) | cmp_offset_drift | extracted core, front end schematic |
-| cmp_noise (own row) | at most 1 mV | 0.7359 mV | ff_hot | cmp_noise | extracted core (.noise estimate) |
-| standby_current (own row) | at most 1 uA | 0.4813 uA | tt | standby | whole circuit, extracted core |
-| opamp_offset_drift (own row) | at most 0.15 mV | 0.07547 mV | tt sample 6 (of 10) | front_end | schematic, extracted core as load |
+| route_violations | at most 0 | 0 | tt | flow | routed logic, OpenSTA |
+| temperature_error_raw (stretch) | none | 53.25 C | ss_cold | sweep | whole circuit, extracted core |
+| temperature_error_stretch (stretch) | at most 1.5 C | 0.77724 C | ss_cold | sweep | whole circuit, extracted core |
+| conversion_time_12mhz (stretch) | at most 1 us | 0.95899 us | ss_cold | conversion12 | whole circuit, extracted core |
+| function_12mhz (stretch) | at most 1.5 LSB | 0.42709 LSB | ff_hot | conversion12 | whole circuit, extracted core |
+| model_full_range (own row) | at least 2.5 LSB/C | 2.8 LSB/C | tt | model | model fitted to block runs (extracted core, schematic front end) |
+| model_temp_error_mismatch (own row) | at most 3 C | 0.77724 C | tt sample 14 (of 20) | model | model fitted to block runs (extracted core, schematic front end) |
+| dac_settling (own row) | at most 0.25 LSB | 0.0756 LSB | tt | dac_settling | extracted core |
+| cmp_offset_cm (own row) | at most 2 mV | 0.08 mV | tt sample 2 (of 10) | cmp_offset | extracted core |
+| cmp_gate_margin (own row) | at least 0 mV | 219.64 mV | ss_cold | conversion | whole circuit, extracted core |
+| slope_local (own row) | at least 2.75 LSB/C | 2.8494 LSB/C | ss_cold | sweep | whole circuit, extracted core |
+| cmp_offset_nominal (own row) | at most 0.3 mV | 0.02 mV | tt | cmp_offset | extracted core |
+| cmp_decision (own row) | at most 33 ns | 29.403 ns | ss_cold | conversion12 | whole circuit, extracted core |
+| cmp_offset_drift (own row) | at most 1 mV | 0.44 mV | tt sample 9 (of 10) | cmp_offset_drift | extracted core, front end schematic |
+| cmp_noise (own row) | at most 1 mV | 0.72402 mV | ff_hot | cmp_noise | extracted core and schematic front end (.noise estimate) |
+| standby_current (own row) | at most 1 uA | 0.48235 uA | tt | standby | whole circuit, extracted core |
+| opamp_offset_drift (own row) | at most 0.15 mV | 0.085641 mV | tt sample 4 (of 10) | front_end | schematic, extracted core as load |
+| code_noise (own row) | at most 0.8 LSB | 0.67404 LSB | ff_hot | cmp_noise | extracted core and schematic front end (.noise estimate) |
 
 The verdict of that run is SIGNOFF PASS for both configurations: every
-binding row is met. The stretch row function_12mhz, which gates nothing, is
-missed at ss_cold (code 255 where 322 is right, while tt and ff_hot give
-0.26 and 0.25 LSB); signoff/pending keeps it with its figure, and its cause
-is not traced yet.
+row is met, the stretch rows included, and signoff/pending is empty.
+Conversion at 12 MHz now holds at every corner (0.11, 0.30 and 0.43 LSB at
+tt, ss_cold and ff_hot).
 
-In the same run the comparator's strobe came 26.9, 37.5 and 21.2 ns after
-cmp_clk rose at tt, ss_cold and ff_hot, with the preamplifier's gain at 8.6,
-8.6 and 8.3 (cmp_noise bench), and the whole channel drew 313 uA at ss_cold
-and 924 uA at ff_hot while converting (conversion bench; the row holds at tt
-only). The model agreed with the transistors' codes exactly at -40, 27 and
-125 C at all three corners, and the planted faults were all caught: the
-Miller capacitor at a tenth (phase_margin), the bridge's second half drawn
-like the first (model_full_range: the model's slope fell to 0), the logic
-that keeps a trial bit (logic_bench) and, in signoff/sar_core.toml, the
-missing via of the MSB leg (LVS). Sections 2 to 5 of doc/crossings.md give
-the blocks' benches at the corner crossings, the sweep with mismatch, its
-comparison with the model's mismatch row, and the comparisons behind the
-offset searches and the ladder levels at DC.
+In the same run the comparator's strobe came 17.9, 25.2 and 13.9 ns after
+cmp_clk rose at tt, ss_cold and ff_hot, with the preamplifier's gain at the
+strobe 8.7, 9.0 and 7.9 and the coupling 0.65, 0.67 and 0.62 (cmp_noise
+bench), and its decision was held at cmp 21.9, 29.4 and 20.0 ns after
+cmp_clk at 12 MHz (cmp_decision_ns of conversion12; 22.0, 29.4 and 20.0 ns
+at 8 MHz). The code error of the sweep's nine conversions stayed within
+0.29, 0.49 and 0.43 LSB at tt, ss_cold and ff_hot (sweep_code_error_lsb),
+the comparator's offset without mismatch read 0.02 mV at all three corners,
+and the whole channel drew 325 uA at ss_cold and 896 uA at ff_hot while
+converting (conversion bench; the row holds at tt only). The model agreed
+with the transistors' codes exactly at -40, 27 and 125 C at all three
+corners, and the planted faults were all caught: the Miller capacitor at a
+tenth (phase_margin), the bridge's second half drawn like the first
+(model_full_range), the logic that keeps a trial bit (logic_bench) and, in
+signoff/sar_core.toml, the missing via of the MSB leg (LVS). Sections 2 to 5
+of doc/crossings.md give the blocks' benches at the corner crossings, the
+sweep with mismatch, its comparison with the model's mismatch row, and the
+comparisons behind the offset searches and the ladder levels at DC.
 
-The cmp_noise figure is an estimate: the noise frozen on the coupling
-capacitors when the auto-zero opens, from a .noise analysis in the auto-zero
-phase, and the preamplifier's noise over its bandwidth in the amplifying
-phase, referred to the input; ngspice's transient itself is noiseless.
+The cmp_noise and code_noise figures are estimates from .noise, since
+ngspice's transient is noiseless. cmp_noise is the noise frozen on the
+coupling capacitors when the auto-zero opens and the preamplifier's noise
+over its bandwidth, referred to the input. code_noise adds, in quadrature,
+the front end's noise at ain from a .noise of the closed loop of bridge,
+gain network and op-amp with its real load, from 10 Hz to 10 GHz, and
+divides by one LSB at the corner's supply: 0.54, 0.44 and 0.67 LSB rms at
+tt, ss_cold and ff_hot, with 0.79, 0.61 and 1.02 mV rms at ain.
 
 ## 3 Drawn core
 
@@ -132,11 +143,17 @@ layout/sar_core.tcl from the kit's device generators in Magic (`make layout`,
 which writes build/layout/sar_core.gds). The ladder's 97 high_po strips stand
 in one row with dummy strips at both ends, the units of bits 9 to 7 share
 their centroid, and every series and leg unit is wired alike. The switches
-sit beside their legs, mirrored. In the comparator's device rows the
-preamplifier pair and the StrongARM pairs stand mirrored, the two coupling
-capacitors are drawn alike, pre1 and pre2 get wires of one length, and the
-ain and vdac feeds run straight on metal1 with the same length. Guard rings
-surround the transistors, and every port is labelled on metal in the top cell.
+sit beside their legs, mirrored. The comparator is drawn as a mirrored core:
+the preamplifier with its auto-zero and input switches and the StrongARM
+lie mirrored about the preamplifier's output short (XMH1 and XMH2) between
+supply shields, the two coupling capacitors and the two load capacitors are
+drawn alike, and every net that enters the core is drawn across it
+mirrored, so that each switching net couples into gate1 and gate2 alike.
+o1 and o2 run between shield tracks, and the preamplifier's tail bias runs
+beside the vss track and a shield, away from the delay lines. The output
+latch lies left of the core, the phase logic and the strobe delay right of
+it. Guard rings surround the transistors, and every port is labelled on
+metal in the top cell.
 The picture below is drawn from the GDS by doc/plot_layout.py.
 
 ![sar_core](doc/sar_core_layout.png)
@@ -145,12 +162,12 @@ The core's own configuration, signoff/sar_core.toml, runs DRC, LVS and
 extraction on it, holds the extracted ladder's settling to 0.25 LSB at the
 three corners, and plants one layout fault (the via that joins the two units
 of the MSB leg left out, tests/faults/sar_core_msb_leg_via.patch), which LVS
-must catch. In the CI run of commit abc1034 it gave SIGNOFF PASS: DRC clean in
-Magic and KLayout, 249 devices and 17 ports matched by LVS, 3,660 fF of
+must catch. In the CI run of commit 1e636a3 it gave SIGNOFF PASS: DRC clean
+in Magic and KLayout, 253 devices and 17 ports matched by LVS, 3,876 fF of
 wiring extracted, the fault caught by LVS, and a settling error of at most
-0.094 LSB (ss_cold; 0.024 at tt and 0.007 at ff_hot). The core is 401.7 by
-283.8 um, 114,008 um^2 (sar_core.area_um2); the ladder takes 359.0 by
-283.8 um and the comparator 229.0 by 41.7 um, turned upright beside it.
+0.065 LSB (ff_hot; 0.055 at tt and 0.035 at ss_cold). The core is 404.9 by
+283.8 um, 114,916 um^2 (sar_core.area_um2); the ladder takes 359.0 by
+283.8 um and the comparator 244.4 by 44.9 um, turned upright beside it.
 
 Every bench of signoff/tabard_therm.toml places sar_core, the amplifier's
 stability bench as its load, and simulates its extracted netlist with wiring
@@ -166,9 +183,11 @@ and the temperature that it reads:
     make convert
 
 `make convert` and `make code-map` simulate the schematics of every block,
-sar_core included. At commit a53046f `make convert` printed code 392 and
-27.08 C in 10.6 minutes, at a 0.1 ns step cap; it has not been run again
-since.
+sar_core included. On commit 1e636a3 `make convert` printed code 381 and
+27.02 C. It took 29.5 minutes there, at a 0.5 ns step cap, on one thread at
+the lowest priority beside the corner crossings and the tail of a CI run;
+the same conversion took 6.1 minutes alone on the working tree that became
+commit 661ce66, and printed the same code and temperature.
 
 The tests and the sign-off that CI runs:
 

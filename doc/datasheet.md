@@ -38,7 +38,7 @@ The top cell tabard_therm has the pins below.
 | vdda | supply | Analog supply and ratiometric reference, 1.7 to 1.9 V |
 | vddd | supply | Logic supply, at the voltage of vdda |
 | vss | ground | Common ground |
-| clk | input | Conversion clock, 8 MHz, 50% duty |
+| clk | input | Conversion clock, 8 MHz (at most 12 MHz), 50% duty |
 | start | input | One-cycle pulse, launched on a falling clk edge, sampled on the next rising edge |
 | en | input | High enables the IP. Low powers down the bias, bridge, amplifier and comparator and resets the logic |
 | code[9:0] | output | Result, valid when done rises and held until the next done |
@@ -69,7 +69,7 @@ block benches (Tabard-therm corner crossings, section 2).
 
 The table below gives the worst figure of every row of the specification
 and of the project's own rows over the three corners, from the CI run of
-commit bbb48d7 (`bash .ci/run` from a clean clone, which ran
+commit 1e636a3 (`bash .ci/run` from a clean clone, which ran
 `signoff run signoff/tabard_therm.toml`; SIGNOFF PASS). Each figure is
 reproduced by `signoff sim signoff/tabard_therm.toml BENCH --corner CORNER`.
 The source column says what was simulated: "extracted core" is sar_core's
@@ -81,44 +81,48 @@ mismatch samples at tt.
 
 | Characteristic | Limit | Figure | Corner | Bench | Source |
 |---|---|---|---|---|---|
-| Conversion time at 8 MHz, start to done, extracted DAC and comparator | at most 1.5 us | 1.438 us | ss_cold | conversion | extracted core, schematic front end |
-| Code against the amplifier output, whole circuit on transistors, typical corner | at most 1.5 LSB | 0.2661 LSB | tt | conversion | extracted core, schematic front end |
-| Code against the amplifier output, whole circuit on transistors, every corner | at most 1.5 LSB | 0.563 LSB | ss_cold | conversion | extracted core, schematic front end |
-| Supply current while converting, 1.8 V, 27 C | at most 600 uA | 391.4 uA | tt | conversion | extracted core, schematic front end |
-| Error at -40, 27 and 125 C after one-point offset correction, whole circuit on transistors | at most 3 C | 0.8191 C | ff_hot | sweep | extracted core, schematic front end |
-| Least slope between -40, 27 and 125 C, whole circuit on transistors | at least 2.5 LSB/C | 2.806 LSB/C | ss_cold | sweep | extracted core, schematic front end |
-| Lowest code from -40 to 125 C | at least 16 LSB | 181 LSB | tt | sweep | extracted core, schematic front end |
-| Highest code from -40 to 125 C | at most 1007 LSB | 808 LSB | ss_cold | sweep | extracted core, schematic front end |
+| Conversion time at 8 MHz, start to done, extracted DAC and comparator | at most 1.5 us | 1.4382 us | ss_cold | conversion | extracted core, schematic front end |
+| Code against the amplifier output, whole circuit on transistors, typical corner | at most 1.5 LSB | 0.11509 LSB | tt | conversion | extracted core, schematic front end |
+| Code against the amplifier output, whole circuit on transistors, every corner | at most 1.5 LSB | 0.42791 LSB | ff_hot | conversion | extracted core, schematic front end |
+| Supply current while converting, 1.8 V, 27 C | at most 600 uA | 390.34 uA | tt | conversion | extracted core, schematic front end |
+| Error at -40, 27 and 125 C after one-point offset correction, whole circuit on transistors | at most 3 C | 0.77724 C | ss_cold | sweep | extracted core, schematic front end |
+| Least slope between -40, 27 and 125 C, whole circuit on transistors | at least 2.5 LSB/C | 3.0612 LSB/C | ss_cold | sweep | extracted core, schematic front end |
+| Lowest code from -40 to 125 C | at least 16 LSB | 150 LSB | tt | sweep | extracted core, schematic front end |
+| Highest code from -40 to 125 C | at most 1007 LSB | 834 LSB | ss_cold | sweep | extracted core, schematic front end |
 | Model code against the transistors at -40, 27 and 125 C | at most 2 LSB | 0 LSB | tt | sweep | model against the transistors |
-| DNL at the carries into bits 6 to 9, extracted DAC, fixed-seed mismatch | at most 0.9 LSB | 0.4498 LSB | tt sample 2 of 20 | dnl | extracted core |
-| Difference amplifier loop phase margin, loaded by the comparator | at least 55 deg | 60.28 deg | ff_hot | stability | schematic, extracted core as load |
-| Bias current within 1% of final after a 10 us supply ramp | at most 10 us | 0.2401 us | ss_cold | startup | schematic |
+| DNL at the carries into bits 6 to 9, extracted DAC, fixed-seed mismatch | at most 0.9 LSB | 0.4447 LSB | tt sample 19 of 20 | dnl | extracted core |
+| Difference amplifier loop phase margin, loaded by the comparator | at least 55 deg | 73.52 deg | ff_hot | stability | schematic, extracted core as load |
+| Bias current within 1% of final after a 10 us supply ramp | at most 10 us | 0.33173 us | ss_cold | startup | schematic |
 | Self-checking bench of the SAR logic around the model | at most 0 | 0 | tt | logic | RTL with the model, Icarus |
 | Unknown outputs after reset, in Icarus | at most 0 | 0 | tt | logic | RTL with the model, Icarus |
 | Worst setup slack at the slow and fast corners, 5% derate | at least 0 ns | 0.4706 ns | tt | flow | routed logic, OpenSTA |
 | Worst hold slack at the slow and fast corners, 5% derate | at least 0 ns | 0.1192 ns | tt | flow | routed logic, OpenSTA |
 | Routing violations of the SAR logic | at most 0 | 0 | tt | flow | routed logic, OpenSTA |
-| Error at -40, 27 and 125 C before the offset correction, printed only (stretch) | printed only | 54.38 C | ss_cold | sweep | extracted core, schematic front end |
-| temperature_error_stretch (stretch) | at most 1.5 C | 0.8191 C | ff_hot | sweep | extracted core, schematic front end |
-| conversion_time_12mhz (stretch) | at most 1 us | 0.959 us | ss_cold | conversion12 | extracted core, schematic front end |
-| function_12mhz (stretch) | at most 1.5 LSB | 67.42 LSB | ss_cold | conversion12 | extracted core, schematic front end |
-| Least model code slope over the 5 C steps from -40 to 125 C, parameters from the corner's block runs | at least 2.5 LSB/C | 2.6 LSB/C | tt | model | model |
-| Model error over the 5 C steps after the one-point correction, parameters from each mismatch sample's block runs | at most 3 C | 0.9031 C | tt sample 3 of 20 | model | model |
-| Ladder error at the comparator strobe after the steps 0 to 512, 512 to 256 and 512 to 768 at 8 MHz | at most 0.25 LSB | 0.0206 LSB | tt | dac_settling | extracted core |
-| Comparator offset change from 0.69 V over 0.3 to 1.35 V common mode, fixed-seed mismatch | at most 2 mV | 0.36 mV | tt sample 1 of 10 | cmp_offset | extracted core |
-| Supply less the highest coupled preamplifier gate from start to done, so no gate exceeds its rating | at least 0 mV | 105.8 mV | ss_cold | conversion | extracted core, schematic front end |
-| Least end slope of the quadratic through the codes at -40, 27 and 125 C, whole circuit on transistors | at least 2.5 LSB/C | 2.611 LSB/C | ss_cold | sweep | extracted core, schematic front end |
-| Comparator offset change from 27 C to -40 and 125 C at the code converted at each temperature, fixed-seed mismatch | at most 1 mV | 0.72 mV | tt sample 6 of 10 | cmp_offset_drift | extracted core, schematic front end |
-| Comparator input-referred noise of one decision, estimate from .noise: charge frozen by the auto-zero and the preamplifier over its bandwidth | at most 1 mV | 0.7359 mV | ff_hot | cmp_noise | extracted core, .noise estimate |
-| Supply current with en low and the clock stopped, transient, whole channel | at most 1 uA | 0.4813 uA | tt | standby | extracted core, schematic front end |
-| Op-amp input-referred offset change from 27 C to -40 and 125 C, fixed-seed mismatch | at most 0.15 mV | 0.07547 mV | tt sample 6 of 10 | front_end | schematic, extracted core as load |
+| Error at -40, 27 and 125 C before the offset correction, printed only (stretch) | printed only | 53.25 C | ss_cold | sweep | extracted core, schematic front end |
+| temperature_error_stretch (stretch) | at most 1.5 C | 0.77724 C | ss_cold | sweep | extracted core, schematic front end |
+| conversion_time_12mhz (stretch) | at most 1 us | 0.95899 us | ss_cold | conversion12 | extracted core, schematic front end |
+| function_12mhz (stretch) | at most 1.5 LSB | 0.42709 LSB | ff_hot | conversion12 | extracted core, schematic front end |
+| Least model code slope over the 5 C steps from -40 to 125 C, parameters from the corner's block runs | at least 2.5 LSB/C | 2.8 LSB/C | tt | model | model |
+| Model error over the 5 C steps after the one-point correction, parameters from each mismatch sample's block runs | at most 3 C | 0.77724 C | tt sample 14 of 20 | model | model |
+| Ladder error at the comparator strobe after the steps 0 to 512, 512 to 256 and 512 to 768 at 8 MHz | at most 0.25 LSB | 0.0756 LSB | tt | dac_settling | extracted core |
+| Comparator offset change from 0.69 V over 0.3 to 1.35 V common mode, fixed-seed mismatch | at most 2 mV | 0.08 mV | tt sample 2 of 10 | cmp_offset | extracted core |
+| Supply less the highest coupled preamplifier gate from start to done, so no gate exceeds its rating | at least 0 mV | 219.64 mV | ss_cold | conversion | extracted core, schematic front end |
+| Least end slope of the quadratic through the codes at -40, 27 and 125 C, whole circuit on transistors | at least 2.75 LSB/C | 2.8494 LSB/C | ss_cold | sweep | extracted core, schematic front end |
+| Comparator offset without mismatch at 0.69 V common mode, extracted core | at most 0.3 mV | 0.02 mV | tt | cmp_offset | extracted core |
+| cmp_clk rising to the decision held at cmp, worst of the ten decisions of a conversion at 12 MHz | at most 33 ns | 29.403 ns | ss_cold | conversion12 | extracted core, schematic front end |
+| Comparator offset change from 27 C to -40 and 125 C at the code converted at each temperature, fixed-seed mismatch | at most 1 mV | 0.44 mV | tt sample 9 of 10 | cmp_offset_drift | extracted core, schematic front end |
+| Comparator input-referred noise of one decision, estimate from .noise: charge frozen by the auto-zero and the preamplifier over its bandwidth | at most 1 mV | 0.72402 mV | ff_hot | cmp_noise | extracted core, schematic front end, .noise estimate |
+| Supply current with en low and the clock stopped, transient, whole channel | at most 1 uA | 0.48235 uA | tt | standby | extracted core, schematic front end |
+| Op-amp input-referred offset change from 27 C to -40 and 125 C, fixed-seed mismatch | at most 0.15 mV | 0.085641 mV | tt sample 4 of 10 | front_end | schematic, extracted core as load |
+| Input-referred code noise of one conversion, front end at ain and comparator, estimate from .noise | at most 0.8 LSB | 0.67404 LSB | ff_hot | cmp_noise | extracted core, schematic front end, .noise estimate |
 
-The stretch row function_12mhz, conversion at 12 MHz, is missed at ss_cold
-(section 10). Figures printed beside the rows in the same run: the whole
-channel drew 313 uA at ss_cold and 924 uA at ff_hot while converting; the
-model's codes equalled the transistors' at -40, 27 and 125 C at every
-corner, and its corrected error over the 5 C steps was 0.79, 0.62 and
-1.07 C at tt, ss_cold and ff_hot.
+Every row holds, the stretch rows included: conversion at 12 MHz reads
+within 0.43 LSB at every corner. Figures printed beside the rows in the same
+run: the whole channel drew 325 uA at ss_cold and 896 uA at ff_hot while
+converting; the code error stayed within 0.49 LSB at every point of the
+sweep; the comparator's offset without mismatch read 0.02 mV at every
+corner; and the model's codes equalled the transistors' at -40, 27 and
+125 C at every corner.
 
 The ladder's DNL at the carries into bits 6 to 9 is shown below for the 20
 fixed-seed samples at tt, from its levels at DC on the extracted core.
@@ -152,7 +156,10 @@ The ladder settles while clk is high. The comparator clock is
 cmp_clk = not clk and evaluate, so the comparator evaluates while clk is
 low, from the falling edge after e1 to the one after e10, and resets when
 clk rises, after the logic has stored its decision. Its strobe waits a high_po and MIM delay
-(21 to 38 ns over the corners) for the auto-zeroed preamplifier to settle.
+(13.9 to 25.2 ns over the corners) for the auto-zeroed preamplifier to settle,
+and the decision is held at cmp at most 29.4 ns after cmp_clk rises
+(cmp_decision_ns, conversion12 bench at ss_cold), inside the 41.7 ns half
+period of a 12 MHz clock.
 
 ```
 edge        e0      e1      e2      e3    ...     e10     e11     e12
@@ -177,14 +184,16 @@ the first start may be sampled. The table below gives the wake-up
 measured by the startup bench (en stepped with the supply up; ain within
 0.25 LSB of its final value) and the bias settling, in the run of
 section 4. The first start must come at least 2 us after en rises,
-which leaves more than half again the longest wake-up; every whole-circuit
-bench starts its clock 2 us after en.
+which leaves half a microsecond beyond the longest wake-up at the corners;
+every whole-circuit bench starts its clock 2 us after en. The op-amp's
+2.6 pF Miller capacitor, which holds the code noise under 0.8 LSB
+(section 7), sets these wake-ups.
 
 | Corner | Wake-up, ain within 0.25 LSB | Bias within 1% of final |
 |---|---|---|
-| tt | 0.71 us | 0.19 us |
-| ss_cold | 0.81 us | 0.24 us |
-| ff_hot | 0.72 us | 0.15 us |
+| tt | 1.15 us | 0.26 us |
+| ss_cold | 1.30 us | 0.33 us |
+| ff_hot | 0.81 us | 0.22 us |
 
 At the corner crossings the longest wake-up was 1.10 us (Tabard-therm
 corner crossings, section 2, outside CI).
@@ -193,7 +202,7 @@ corner crossings, section 2, outside CI).
 
 ## 6 Transfer and one-point correction
 
-The code rises by about 2.8 LSB/C from about 180 at -40 C to about 670 at
+The code rises by about 3.2 LSB/C from about 150 at -40 C to about 680 at
 125 C at tt. The corners move the whole transfer by up to 140 codes, since
 the res corner moves the two poly layers apart, while the slope changes
 little. The plot below shows the model's code at each corner over the range
@@ -204,22 +213,24 @@ there, and the whole circuit's codes from the sweep bench on transistors.
 
 A temperature is read from a code with the code map, T = a0 + a1 c + a2 c^2,
 fitted by least squares to whole-circuit codes at tt every 15 C from -40 to
-125 C and committed as tabard/code_map.json by `make code-map`, run on the
-schematic of every block before sar_core was drawn (the drawn core gives the
-same codes at tt). The coefficients below are the committed ones.
+125 C and committed as tabard/code_map.json by `make code-map`, which
+simulates the schematic of every block, sar_core included. It was run at
+gain 12 on the working tree that became commit 661ce66; the comparator's
+later changes moved no code at tt (section 4). The coefficients below are
+the committed ones.
 
 | Coefficient | Value |
 |---|---|
-| a0 | -91.339 C |
-| a1 | 0.271047 C per LSB |
-| a2 | 7.9209e-5 C per LSB squared |
-| code at 27 C, typical | 392 |
+| a0 | -79.764 C |
+| a1 | 0.255778 C per LSB |
+| a2 | 6.4261e-5 C per LSB squared |
+| code at 27 C, typical | 381 |
 
 The one-point correction removes each part's offset. The part converts once
 at a known 27 C, giving code27, and every later code is corrected before
 the map:
 
-    c = code - code27 + 392
+    c = code - code27 + 381
     T = a0 + a1 c + a2 c^2
 
 Without the correction the res corner alone moves the reading by tens of
@@ -230,23 +241,42 @@ degrees. The plot below gives the error after it.
 ## 7 Noise
 
 ngspice has no periodic noise analysis, and its devices are silent in a
-transient, so the comparator's noise is an estimate from .noise: the charge
-that the auto-zero freezes on the coupling capacitors, and the
-preamplifier's output noise over its bandwidth, referred to the input
-(cmp_noise bench, run of section 4). The table below gives it at each
-corner, with the code noise that it gives: one LSB is the supply over 1024,
-and one degree about 2.8 LSB.
+transient, so the noise of a conversion is an estimate from .noise
+(cmp_noise bench, run of section 4). The front end's noise at ain comes
+from one .noise of the closed loop of bridge, gain network and op-amp,
+loaded as in the top cell, from 10 Hz to 10 GHz, so the loop's own
+bandwidth sets it. The comparator's is the charge that the auto-zero
+freezes on the coupling capacitors and the preamplifier's output noise over
+its bandwidth, referred to the input. The two add in quadrature to the code
+noise of one conversion, in LSB of the corner's supply and in degrees
+through the local slope of the sweep at that corner (2.86, 2.85 and
+2.87 LSB/C).
 
-| Corner | Comparator noise, one decision | Code noise | In temperature |
+| Corner | Front end at ain | Comparator | Code noise | In temperature |
+|---|---|---|---|---|
+| tt, 1.8 V | 0.79 mV rms | 0.52 mV rms | 0.54 LSB rms | 0.19 C rms |
+| ss_cold, 1.7 V | 0.61 mV rms | 0.40 mV rms | 0.44 LSB rms | 0.16 C rms |
+| ff_hot, 1.9 V | 1.02 mV rms | 0.72 mV rms | 0.67 LSB rms | 0.23 C rms |
+
+The gain network's resistors give the largest share of the front end's
+noise, then the op-amp (mostly its NMOS load mirror) and the bridge; the
+op-amp's Miller capacitor narrows the loop enough to hold the code noise
+under 0.8 LSB at every corner (Tabard-therm design failures, section 38).
+The conversions come 1.5 us apart, far
+apart beside the loop's time constant, so their noise is nearly
+independent, and averaging N codes divides it by about the square root of
+N, as the table below gives; flicker noise, 0.18 mV of the front end's
+figure at tt on the schematic, does not average away. The one-point correction subtracts a second
+conversion, which adds its noise once more, about 1.4 times the single
+figure unless code27 is itself averaged.
+
+| Corner | One conversion | Mean of 4 | Mean of 16 |
 |---|---|---|---|
-| tt, 1.8 V | 0.57 mV rms | 0.32 LSB rms | 0.12 C rms |
-| ss_cold, 1.7 V | 0.47 mV rms | 0.28 LSB rms | 0.10 C rms |
-| ff_hot, 1.9 V | 0.74 mV rms | 0.40 LSB rms | 0.14 C rms |
+| tt | 0.19 C rms | 0.09 C rms | 0.05 C rms |
+| ss_cold | 0.16 C rms | 0.08 C rms | 0.04 C rms |
+| ff_hot | 0.23 C rms | 0.12 C rms | 0.06 C rms |
 
-The one-point correction subtracts a second conversion, which adds its
-noise once more, about 1.4 times these figures. The noise of the bridge and
-the difference amplifier, which the auto-zero does not sample, was not
-estimated, and no code histogram was simulated.
+No code histogram was simulated.
 
 ## 8 Supply current
 
@@ -258,32 +288,32 @@ tt, 1.8 V and 27 C, and the second at tt.
 
 | Condition | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Converting, 8 MHz | 391 uA | 313 uA | 924 uA |
+| Converting, 8 MHz | 390 uA | 325 uA | 896 uA |
 | Standby, en low | 0.48 uA | not run | not run |
 
 The bridge takes about 90 uA at tt, the op-amp and gain network about
-90 uA, and the bias about 25 uA; the ladder draws its current from the
-codes under trial.
+90 uA, the bias about 25 uA and the comparator's preamplifier 20 uA; the
+ladder draws its current from the codes under trial.
 
 ## 9 Area
 
-sar_core is drawn: 401.7 by 283.8 um, 114,008 um^2, from its bounding box in
+sar_core is drawn: 404.9 by 283.8 um, 114,916 um^2, from its bounding box in
 signoff/sar_core.toml (sar_core.area_um2). The SAR logic went through the
 stock flow on a 90 by 90 um die, 8,100 um^2, with 1,702 um^2 of cells. The
 other blocks are not drawn, and their area is an estimate from
 `python3 doc/area.py`: each device's drawn size with its heads, contacts
-and spacing, scaled by the 1.42 that the same count gives for sar_core
+and spacing, scaled by the 1.44 that the same count gives for sar_core
 against its drawn box.
 
 | Block | Area | Source |
 |---|---|---|
-| sar_core (ladder and comparator) | 114,008 um^2 | drawn, signoff |
-| bridge | 42,000 um^2 | estimate |
-| gain_network | 26,000 um^2 | estimate |
-| opamp | 5,400 um^2 | estimate |
+| sar_core (ladder and comparator) | 114,916 um^2 | drawn, signoff |
+| bridge | 42,500 um^2 | estimate |
+| gain_network | 28,500 um^2 | estimate |
+| opamp | 6,300 um^2 | estimate |
 | bias | 550 um^2 | estimate |
 | sar_logic | 8,100 um^2 | flow's die |
-| Channel | about 196,000 um^2 | sum, before the top-level wiring |
+| Channel | about 201,000 um^2 | sum, before the top-level wiring |
 
 ![sar_core](sar_core_layout.png)
 
@@ -291,22 +321,23 @@ against its drawn box.
 
 The IP has the limits and open items below.
 
-- Conversion at 12 MHz, a stretch row, fails at ss_cold: the code came out
-  255 where 322 is right (67 LSB), while tt and ff_hot were within
-  0.26 LSB. The ladder's settling at ss takes most of the 41.7 ns phase and
-  the strobe comes 37.5 ns into it; the cause is not traced. Use 8 MHz.
-- The error after the one-point correction was within 0.82 C on
-  transistors at the three corners (-40, 27 and 125 C) and within 1.07 C
+- Conversion at 12 MHz holds at every corner, with the decision at cmp at
+  most 29.4 ns after cmp_clk rises (ss_cold) against the 41.7 ns half
+  period. The corner crossings (Tabard-therm corner crossings, section 2)
+  give the margin there.
+- The error after the one-point correction was within 0.78 C on
+  transistors at the three corners (-40, 27 and 125 C) and within 0.78 C
   on the model every 5 C, against the 1.5 C stretch row; without the
-  correction it reaches 54 C at ss_cold.
+  correction it reaches 53 C at ss_cold.
 - Only sar_core is drawn. The bridge, amplifier and bias are simulated as
   schematics with estimated wire loads, and their area is an estimate.
-- Noise is an estimate from .noise (section 7); the front end's noise is
-  not estimated.
+- Noise is an estimate from .noise (section 7); no code histogram was
+  simulated.
 - The comparator's offset and the op-amp's drift were run with 10 fixed-seed
   mismatch samples, the DNL with 20 and the model's whole loop with 20, at
-  tt alone; the whole circuit with mismatch was run for four seeds, outside
-  CI (Tabard-therm corner crossings, sections 3 and 5).
-- The code map was fitted to the schematic of every block before sar_core
-  was drawn; the drawn core gives the same codes at tt (181, 392 and 669 at
-  -40, 27 and 125 C).
+  tt alone. The whole circuit with mismatch was last run for four seeds,
+  outside CI, on the design before the gain of 12 and the comparator drawn
+  again (Tabard-therm corner crossings, section 3); it was not run again.
+- The code map was fitted to the schematic of every block at gain 12; the
+  drawn core gives the same codes at tt (150, 381 and 683 at -40, 27 and
+  125 C).
