@@ -104,7 +104,8 @@ out).
 | code_noise (own row) | at most 0.8 LSB | 0.67404 LSB | ff_hot | cmp_noise | extracted core and schematic front end (.noise estimate) |
 
 The verdict of that run is SIGNOFF PASS for both configurations: every
-row is met, the stretch rows included, and signoff/pending is empty.
+row is met, the stretch rows included. signoff/pending holds two rows found
+later at the corner crossings, outside CI (doc/crossings.md, section 2).
 Conversion at 12 MHz now holds at every corner (0.11, 0.30 and 0.43 LSB at
 tt, ss_cold and ff_hot).
 
@@ -249,11 +250,41 @@ command of each run.
 | conversion | ff_hot | 125 C | 717 | 717 | 0.2464 | 0.2464 | 1.4379 us | 1.4379 us | 23.1 min | 6.6 min | yes |
 | conversion12 | ff_hot | corner | 717 | 717 | 0.2472 | 0.2472 | 0.9587 us | 0.9587 us | 19.4 min | 5.8 min | yes |
 
-The conversion12 runs at ss_cold miss the stretch row function_12mhz at both
-caps; signoff/pending says so. The wake-up before the first clock stays
-2 us, against 0.81 us, the longest wake_us of the startup bench over the
-three corners in the CI run below, and 1.10 us, the longest at the corner
-crossings (doc/crossings.md).
+These runs were of the core before the comparator was drawn again; at
+ss_cold, conversion12 missed the stretch row function_12mhz at both caps.
+
+On the drawn comparator of commit 1e636a3, with its faster StrongARM, the
+comparison was run again at ss_cold and ff_hot, the corners of the longest
+decision and of the fastest latch, as
+`SIGNOFF=signoff python3 -m tabard.stepcheck --corner ss_cold --corner ff_hot`
+(the make target's command without its layout step, since the corner
+crossings read the same GDS at the time). The 0.1 ns runs came from that
+command. For lack of time in the session its 0.5 ns runs were not all
+waited for, and the 0.5 ns figures below are those of the same decks in the
+CI run of section 2 (conversion and conversion12 at the corner's own
+temperature, the sweep's conversions at the other two), whose netlists and
+step cap are the same. The sweep's conversions print no decision time.
+
+| Bench | Corner | Temperature | Code 0.1 ns | Code 0.5 ns | Error 0.1 ns | Error 0.5 ns | Decision 0.1 ns | Decision 0.5 ns | 0.5 ns run | Holds |
+|---|---|---|---|---|---|---|---|---|---|---|
+| conversion | ss_cold | -40 C | 305 | 305 | 0.2974 | 0.2974 | 29.43 ns | 29.39 ns | CI conversion | yes |
+| conversion | ss_cold | 27 C | 534 | 534 | 0.4919 | 0.4919 | 31.26 ns | not printed | CI sweep | yes |
+| conversion | ss_cold | 125 C | 834 | 834 | 0.0271 | 0.0270 | 33.23 ns | not printed | CI sweep | yes |
+| conversion12 | ss_cold | corner | 305 | 305 | 0.3066 | 0.3065 | 29.43 ns | 29.40 ns | CI conversion12 | yes |
+| conversion | ff_hot | -40 C | 200 | 200 | 0.1172 | 0.1172 | 15.54 ns | not printed | CI sweep | yes |
+
+Every pair that ran gave the same code, code errors within 0.0001 LSB and
+decision times within 0.04 ns. The 0.1 ns runs of ff_hot at 27 and 125 C
+and of conversion12 at ff_hot were stopped unfinished when the session's
+time ran short, so that corner's fast latch is compared at -40 C alone.
+The conversion at ss_cold and 125 C took 33.2 ns to its slowest decision at
+8 MHz, where its half period is 62.5 ns; section 2 of doc/crossings.md
+gives the same case at 12 MHz.
+
+tt was not run again at 0.1 ns. The wake-up before the first clock stays
+2 us, against 1.30 us, the longest wake_us of the startup bench over the
+three corners in the CI run of section 2, and 1.71 us, the longest at the
+corner crossings (doc/crossings.md).
 
 One conversion at tt and 27 C on the extracted core thus took 9.7 minutes at
 0.5 ns and 20.1 minutes at 0.1 ns on one thread, with other runs sharing the
@@ -269,20 +300,25 @@ temperatures at a time beside its model runs, since a whole-circuit run
 takes about 1.5 GB and three sweeps of three runs each, beside the other
 benches, ran the machine out of memory once (an ngspice run was killed).
 
-The CI run of commit bbb48d7, from a fresh clone in a temporary folder
-with an empty HOME and nothing else running on the eight cores, took
-27 minutes 39 seconds and gave the figures of section 2. The two sign-off
-configurations run side by side; signoff/sar_core.toml was done in about
-9 minutes. Of signoff/tabard_therm.toml's 27 minutes, its rows took
-25.5 minutes and its three planted faults 2 minutes. The run before it, of
-commit 3a8f9bf, took 29 minutes 9 seconds and failed the flow's three rows
-(Tabard-therm design failures, section 33). The CI run of commit 619f302,
-which changed the model's parameter passing and the records, was run the
-same way and gave the same table of section 2 and SIGNOFF PASS for both
-configurations in 27 minutes 48 seconds.
+The CI run of commit 1e636a3, from a fresh clone in a temporary folder
+with an empty HOME, took 64 minutes 15 seconds and gave the figures of
+section 2, over the 30 minutes aimed at. signoff/sar_core.toml was done in
+about 18 minutes beside the channel. Of signoff/tabard_therm.toml's 64
+minutes, its rows took 57.7 minutes and its three planted faults 6.2
+minutes. In that run the twelve whole-circuit runs of the conversion bench
+and the sweep took 19 to 21 minutes each, side by side with the other
+benches, where the step check of commit abc1034 gave 6 to 11 minutes for
+such a run six at a time; conversion12 started only when the conversions
+were done, at 19 minutes, the model's mismatch samples ran from 22 to 41
+minutes, and the comparator's offset benches, which now also run at
+ss_cold and ff_hot without mismatch for cmp_offset_nominal, ended at 53
+minutes. The cause of the slower whole-circuit runs was not traced. For its
+last 32 minutes three corner-crossing runs and one `make convert` shared
+the machine at the lowest priority. The CI run of commit bbb48d7, before
+these changes, took 27 minutes 39 seconds with nothing else running.
 
-Outside CI, `make crossings CROSSING_JOBS=5` took 30 minutes and the mismatch
-sweep 31 minutes, run together on the eight cores after the CI run of commit
-abc1034, and `make step-check` took 59 minutes with six jobs; they have not
-been run again since. `make model-sweep` took 1 minute 13 seconds on
-commit bbb48d7.
+Outside CI, the corner crossings ran after the CI run of commit 1e636a3
+as `SIGNOFF=signoff python3 -m tabard.crossings corners --jobs 3`, beside the
+step check (91 minutes). The mismatch sweep was not run again on this design.
+`SIGNOFF=signoff python3 -m tabard.model --sweep` (the model-sweep target's
+command) took about 7 minutes at the lowest priority beside them.

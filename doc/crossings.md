@@ -18,7 +18,8 @@ are listed in the table below.
 | ff_cold | ff | 1.9 V | -40 C | low | low |
 
 The benches run at each crossing corner are stability, startup, front_end,
-cmp_offset, dac_settling, dnl, cmp_offset_drift and cmp_noise. Benches whose
+cmp_offset, dac_settling, dnl, cmp_offset_drift, cmp_noise and conversion12,
+the last for the comparator's decision time at 12 MHz. Benches whose
 rows carry mismatch samples run once without mismatch (`--samples 0`), so
 their figures are printed and those rows are not judged.
 
@@ -37,37 +38,58 @@ prints no figure, and when a row is missed.
 
 ## 2 Results
 
-`make crossings CROSSING_JOBS=5` ran on the working tree of commit abc1034
-after its CI run, with only the text of these records changed since (30
-minutes on the eight cores, beside `make sweep-mismatch`). In every run
-sar_core is the netlist extracted from its layout and the other blocks are
-their schematics. All 40 runs gave their figures. Every row judged at a
-crossing held: phase_margin, startup, dac_settling and cmp_noise. The rows
-of front_end, cmp_offset, dnl and cmp_offset_drift carry mismatch samples,
-so at the crossings they ran once without mismatch and were not judged;
-their figures are printed below against the limits of those rows. The table
-below gives the main figure of each bench; build/crossings/crossings.md of
-that run holds every printed figure and the command of each line, of the
-form `signoff sim build/crossings/tabard_therm_crossings.toml BENCH --corner
+The crossings ran on commit 1e636a3, whose design gives the CI figures of
+the README, with only records changed since, as
+`SIGNOFF=signoff python3 -m tabard.crossings corners --jobs 3` (the make
+target's command without its layout step, since the step check read the
+same GDS at the time), at the lowest priority after the CI run and beside
+the step check (91 minutes). In every run sar_core is the netlist extracted
+from its layout and the other blocks are their schematics. All 45 runs gave their figures. The
+rows of front_end, cmp_offset, dnl and cmp_offset_drift carry mismatch
+samples, so at the crossings they ran once without mismatch and were not
+judged; their figures are printed below against the limits of those rows.
+The local slope is the least end slope of the quadratic through the
+front_end bench's ideal codes at -40, 27 and 125 C, which the sweep's
+slope_local row reads from converted codes. The table below gives the main
+figure of each bench; build/crossings/crossings.md of that run holds every
+printed figure and the command of each line, of the form
+`signoff sim build/crossings/tabard_therm_crossings.toml BENCH --corner
 CORNER -j 1`.
 
-| Corner | Phase margin (deg) | Start-up (us) | Wake-up (us) | Op-amp drift (mV) | Offset change over common mode (mV) | Settling (LSB) | DNL (LSB) | Comparator drift (mV) | Noise (mV rms) | Strobe after cmp_clk (ns) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold_low_rc | 69.4 | 0.199 | 0.65 | 0.045 | 0.488 | 0.0547 | 0.021 | 0.64 | 0.51 | 26.6 |
-| ff_hot_high_rc | 65.7 | 0.189 | 1.08 | 0.035 | 0.039 | 0.0437 | 0.149 | 0.21 | 0.63 | 31.8 |
-| ff_hot_low_vdd | 61.3 | 0.178 | 0.76 | 0.031 | 0.039 | 0.0251 | 0.049 | 0.29 | 0.73 | 22.8 |
-| ss_hot | 67.2 | 0.231 | 1.10 | 0.044 | 0.059 | 0.0209 | 0.081 | 0.59 | 0.61 | 36.9 |
-| ff_cold | 66.9 | 0.148 | 0.54 | 0.032 | 0.059 | 0.0116 | 0.045 | 0.20 | 0.55 | 19.7 |
+| Corner | Phase margin (deg) | Start-up (us) | Wake-up (us) | Op-amp drift (mV) | Local slope (LSB/C) | Offset (mV) | Offset change over common mode (mV) | Settling (LSB) | DNL (LSB) | Comparator drift (mV) | Comparator noise (mV rms) | Code noise (LSB rms) | Strobe after cmp_clk (ns) | Decision at 12 MHz (ns) | Code error at 12 MHz (LSB) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold_low_rc | 79.4 | 0.265 | 0.88 | 0.050 | 2.87 | 0.02 | 0.08 | 0.0157 | 0.046 | 0.04 | 0.46 | 0.499 | 19.2 | 23.8 | 0.097 |
+| ff_hot_high_rc | 77.2 | 0.273 | 1.51 | 0.036 | 2.86 | -0.02 | 0.04 | 0.2563 | 0.032 | 0.04 | 0.60 | 0.587 | 19.3 | 24.5 | 0.219 |
+| ff_hot_low_vdd | 74.2 | 0.251 | 0.72 | 0.033 | 2.89 | 0.02 | 0.04 | 0.0212 | 0.051 | 0.12 | 0.71 | 0.737 | 15.3 | 23.2 | 0.505 |
+| ss_hot | 78.2 | 0.318 | 1.71 | 0.048 | 2.84 | 0.02 | 0.00 | 0.1169 | 0.014 | 0.04 | 0.54 | 0.616 | 24.4 | 33.1 | 0.014 |
+| ff_cold | 78.0 | 0.217 | 0.77 | 0.034 | 2.89 | 0.02 | 0.04 | 0.0137 | 0.040 | 0.08 | 0.52 | 0.483 | 13.2 | 15.5 | 0.112 |
 
-The limits are 55 deg, 10 us, 0.15 mV, 2.0 mV, 0.25 LSB, 0.9 LSB, 1.0 mV
-and 1.0 mV rms, in the order of the table; the wake-up is held against the
-2 us that the whole-circuit benches wait, and the strobe against the
-62.5 ns phase at 8 MHz. No block stopped working and no figure passed its
-limit, so no crossing was added as a row and none stands in
-signoff/pending. The comparator's drift without mismatch reaches 0.64 mV at
-ss_cold_low_rc and 0.59 mV at ss_hot, the drawn core's own share of the
-1.0 mV allowed; with mismatch the row is judged at tt only, where its worst
-of 10 samples was 0.70 mV in the CI run.
+The limits are 55 deg, 10 us, 0.15 mV, 2.75 LSB/C, 0.3 mV, 2.0 mV,
+0.25 LSB, 0.9 LSB, 1.0 mV, 1.0 mV rms, 0.8 LSB rms, 33 ns and 1.5 LSB, in
+the order of the table; the wake-up is held against the 2 us that the
+whole-circuit benches wait, and the strobe has none. No block stopped working. Two rows were
+missed, each by a little: cmp_decision at ss_hot, 33.09 ns against 33 ns,
+where conversion12 still converted within 0.014 LSB, and dac_settling at
+ff_hot_high_rc, 0.2563 LSB against 0.25, where the strobe now comes 19.2 ns
+after cmp_clk against 31.8 ns before. Both stand in signoff/pending
+(Tabard-therm design failures, section 42). Every other judged row held:
+phase_margin, startup, cmp_noise, code_noise and function_12mhz. The
+longest wake-up, 1.71 us at ss_hot, stays under the 2 us before the first
+start, and the least local slope is 2.84 LSB/C, also at ss_hot.
+
+The noise bench's hold of the floating gates for its amplifying phase, a
+noiseless 1 GOhm from each gate to its own pre node in the bench's copy of
+the netlist, is shown at the crossings in the table below: the gate's DC
+sits within a millivolt of pre, gm keeps the auto-zero's value, and the
+hold's corner lies two decades below the 1 MHz where the integral starts.
+
+| Corner | Preamplifier gain | Coupling | gm ratio | Gate from pre (mV) | Hold corner (kHz) | Front end at ain (mV rms) |
+|---|---|---|---|---|---|---|
+| ss_cold_low_rc | 8.63 | 0.614 | 0.99994 | 0.55 | 9.7 | 0.69 |
+| ff_hot_high_rc | 8.88 | 0.671 | 1.00000 | 0.20 | 9.2 | 0.91 |
+| ff_hot_low_vdd | 7.38 | 0.625 | 1.00010 | 0.21 | 9.6 | 1.00 |
+| ss_hot | 8.11 | 0.682 | 1.00010 | 0.13 | 8.3 | 0.86 |
+| ff_cold | 9.14 | 0.607 | 0.99993 | 0.60 | 10.6 | 0.73 |
 
 ## 3 Mismatch sweep
 
@@ -87,7 +109,7 @@ number). For each seed the target prints the codes at -40, 27 and 125 C, the
 worst temperature error after the one-point correction (temp_error_c) and
 the worst error before it (raw_error_c).
 
-It ran on the same working tree as section 2, with the extracted core, as
+It ran on the working tree of commit abc1034, with the extracted core, as
 `SIGNOFF=signoff python3 -m tabard.crossings mismatch --jobs 3`, the
 target's command without its layout step, since `make crossings` was
 drawing and reading the same GDS at the time (31 minutes). The table below
@@ -99,6 +121,9 @@ gives what it printed.
 | 2 | 178 | 390 | 668 | 0.82 | 0.58 |
 | 3 | 159 | 372 | 650 | 0.82 | 6.69 |
 | 4 | 200 | 411 | 688 | 0.44 | 7.63 |
+
+These runs were of the design at gain 11 with the comparator before it
+was drawn again, and the mismatch sweep was not run again on this design.
 
 With mismatch in the whole loop, the error after the one-point correction
 stays within 0.82 C at tt for the four seeds, against 3 C, and within the

@@ -195,8 +195,8 @@ every whole-circuit bench starts its clock 2 us after en. The op-amp's
 | ss_cold | 1.30 us | 0.33 us |
 | ff_hot | 0.81 us | 0.22 us |
 
-At the corner crossings the longest wake-up was 1.10 us (Tabard-therm
-corner crossings, section 2, outside CI).
+At the corner crossings the longest wake-up was 1.71 us, at ss_hot
+(Tabard-therm corner crossings, section 2, outside CI).
 
 ![start-up](startup.png)
 
@@ -323,8 +323,11 @@ The IP has the limits and open items below.
 
 - Conversion at 12 MHz holds at every corner, with the decision at cmp at
   most 29.4 ns after cmp_clk rises (ss_cold) against the 41.7 ns half
-  period. The corner crossings (Tabard-therm corner crossings, section 2)
-  give the margin there.
+  period. At the crossing ss_hot it took 33.09 ns, still converting
+  within 0.014 LSB, and at ff_hot_high_rc the ladder's settling error at
+  the strobe reached 0.256 LSB against the 0.25 LSB of its own row
+  (Tabard-therm corner crossings, section 2); both stand in
+  signoff/pending.
 - The error after the one-point correction was within 0.78 C on
   transistors at the three corners (-40, 27 and 125 C) and within 0.78 C
   on the model every 5 C, against the 1.5 C stretch row; without the

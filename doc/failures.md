@@ -518,3 +518,17 @@ its fix, newest last.
   latch 3 um, the inverters after o1 and o2 1 um; connect, hold and
   hold_b drivers doubled. The StrongARM alone brought the decision to 22.9,
   30.9 and 20.7 ns.
+
+## 42 Two rows missed at the corner crossings
+
+- Symptom: at the crossing ss_hot (ss, 1.7 V, 125 C, passives high)
+  conversion12 held its decision at cmp 33.09 ns after cmp_clk against
+  33 ns, though it still converted within 0.014 LSB; at ff_hot_high_rc the
+  ladder's error at the strobe reached 0.2563 LSB against 0.25 (corner
+  crossings, section 2).
+- Cause: the first is the strobe delay's RC, slowest with the resistors
+  and capacitors high at 125 C, behind the phase logic's drawn wiring. The
+  second is not traced; the strobe now comes 19 ns after cmp_clk there
+  against 32 ns before, and plate2's switches now release and catch vdac's
+  load like plate1's.
+- Fix: none yet. Both stand in signoff/pending.
