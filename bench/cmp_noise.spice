@@ -12,7 +12,9 @@ cmp_noise    decision and code noise of one conversion, estimate from .noise
 
 * Run by tabard/noise.py, which gives the corner's models and cells in place
 * of the includes above, adds the gates' DC hold to its copy of the netlist
-* and renames the comparator's devices for the extracted core.
+* and renames the comparator's devices for the extracted core. The hold,
+* 1 GOhm without noise, stays in every analysis of the deck; beside the
+* auto-zero switch and over a 90 ns transient it moves nothing.
 
 * supplies
 vsupply supply 0 {vdd}

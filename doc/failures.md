@@ -487,7 +487,9 @@ its fix, newest last.
   switching net then couples into gate1 and gate2 alike within 0.001 fF,
   and the offset read -0.02, -0.10 and -0.14 mV at tt, ss_cold and ff_hot
   (cmp_offset bench, extracted core, `--samples 0`). A first mirrored
-  layout read +7.7 mV: the strobe track ran beside o1 alone.
+  layout read +7.7 mV: the strobe track ran beside o1 alone. After the
+  changes of sections 40 and 41 the CI run of commit 1e636a3 read 0.02 mV
+  at every corner (cmp_offset_nominal).
 
 ## 40 Decisions lost on the mirrored core at 12 MHz
 
@@ -517,7 +519,8 @@ its fix, newest last.
 - Fix: StrongARM tail 1 by 0.5 um, input pair and NMOS latch 2 um, PMOS
   latch 3 um, the inverters after o1 and o2 1 um; connect, hold and
   hold_b drivers doubled. The StrongARM alone brought the decision to 22.9,
-  30.9 and 20.7 ns.
+  30.9 and 20.7 ns, and with the drivers the CI run of commit 1e636a3 gave
+  21.9, 29.4 and 20.0 ns.
 
 ## 42 Two rows missed at the corner crossings
 
