@@ -36,9 +36,11 @@ XMD10 amplify_b  amplify_rc vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0
 * strobe delay
 * The strobe waits for the preamplifier to settle. Its delay is a high_po
 * resistor and a MIM capacitor like the preamplifier's own time constant, so
-* the two follow each other over the corners.
+* the two follow each other over the corners. It also waits for vdac: in
+* auto-zero both plates load the ladder, and the gates' common mode they
+* drag along relaxes through the preamplifier's loads for 15 to 20 ns.
 XRD   connect    delay_rc   vss       sky130_fd_pr__res_high_po  w=0.35 l=74                                 $ a load resistor's copy
-XCD   delay_rc   vss                  sky130_fd_pr__cap_mim_m3_1 w=9.4  l=9.4                                $ about 180 fF with 34 fF of wiring, four to five preamplifier time constants
+XCD   delay_rc   vss                  sky130_fd_pr__cap_mim_m3_1 w=10   l=10                                 $ about 200 fF with 34 fF of wiring, five preamplifier time constants
 XMDR  delay_rc   clk_b      vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ empties the capacitor in the auto-zero phase
 XMD13 delay3_b   delay_rc   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ long L limits the crowbar current of the slow edge
 XMD14 delay3_b   delay_rc   vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -148,8 +150,8 @@ XMH2  pre1       hold_b     pre2 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0
 * Keep the tail moderate. A much stronger one integrated in under 0.1 ns,
 * and a transient at 0.1 ns steps then decided against a 13 mV input.
 XMN0  tail_n     strobe     vss    vss  sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29   as=0.29   pd=2.58 ps=2.58   $ empties the drawn tail_n, about 25 fF, within 1 ns
-XMN1  x1         pre2       tail_n vss  sky130_fd_pr__nfet_01v8 w=2    l=0.3  ad=0.58   as=0.58   pd=4.58 ps=4.58   $ a few fF beside the 30 fF on each preamplifier output
-XMN2  x2         pre1       tail_n vss  sky130_fd_pr__nfet_01v8 w=2    l=0.3  ad=0.58   as=0.58   pd=4.58 ps=4.58
+XMN1  x1         pre2       tail_n vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3  ad=1.16   as=1.16   pd=8.58 ps=8.58   $ low Vt and wide: the preamplifier's outputs sit near 0.83 V at ss and 125 C
+XMN2  x2         pre1       tail_n vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3  ad=1.16   as=1.16   pd=8.58 ps=8.58
 
 * cross-coupled pair
 XML1  o1         o2         x1     vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58   $ o1 and o2 cross the mirrored core, about 40 fF each

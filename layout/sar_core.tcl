@@ -487,7 +487,7 @@ set nmos_row {
               shield  vss
               XMU5    nfet_01v8      1     0.15  1   o2          vss     o2_b       -1
               XML2    nfet_01v8      2     0.15  1   o1          x2      o2         -1
-              XMN2    nfet_01v8      2     0.3   1   pre1        tail_n  x2          1
+              XMN2    nfet_01v8_lvt  4     0.3   1   pre1        tail_n  x2          1
               guard   vss
               feed    inp
               XMB1    nfet_01v8_lvt  0.42  0.15  1   connect     inp     plate1      1
@@ -503,7 +503,7 @@ set nmos_row {
               XMB3    nfet_01v8_lvt  0.42  0.15  1   connect     inn     plate2     -1
               feed    inn
               guard   vss
-              XMN1    nfet_01v8      2     0.3   1   pre2        tail_n  x1         -1
+              XMN1    nfet_01v8_lvt  4     0.3   1   pre2        tail_n  x1         -1
               XML1    nfet_01v8      2     0.15  1   o2          x1      o1          1
               XMU1    nfet_01v8      1     0.15  1   o1          vss     o1_b        1
               shield  vss
@@ -579,7 +579,7 @@ set pmos_row {
               XCA     cap_mim_m3_1   2.2   2.2   1   amplify_rc  vss     -           1
               XMD16   pfet_01v8      0.84  0.15  1   delay3_b    vdda    delay3      1
               XMD14   pfet_01v8      0.42  0.5   1   delay_rc    vdda    delay3_b    1
-              XCD     cap_mim_m3_1   9.4   9.4   1   delay_rc    vss     -           1
+              XCD     cap_mim_m3_1   10    10    1   delay_rc    vss     -           1
 }
 
 # Resistor lines, centres from the axis, heads on metal3 columns beyond the
