@@ -38,7 +38,7 @@ XMD10 amplify_b  amplify_rc vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0
 * resistor and a MIM capacitor like the preamplifier's own time constant, so
 * the two follow each other over the corners. It also waits for vdac: in
 * auto-zero both plates load the ladder, and the gates' common mode they
-* drag along relaxes through the preamplifier's loads for 15 to 20 ns.
+* drag along relaxes through the preamplifier's loads for tens of ns.
 XRD   connect    delay_rc   vss       sky130_fd_pr__res_high_po  w=0.35 l=74                                 $ a load resistor's copy
 XCD   delay_rc   vss                  sky130_fd_pr__cap_mim_m3_1 w=10   l=10                                 $ about 200 fF with 34 fF of wiring, five preamplifier time constants
 XMDR  delay_rc   clk_b      vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ empties the capacitor in the auto-zero phase
