@@ -270,12 +270,17 @@ fix and the test or run that covers it now.
        output setting its time constant, the strobe delay's high_po halved
        to match; on the drawn core the StrongARM and the phase drivers
        strengthened and the tail bias shielded from the delay lines
-       (Tabard-therm design failures, sections 40 and 41): decisions at
-       21.9, 29.4 and 20.0 ns in the CI run of commit 1e636a3
+       (Tabard-therm design failures, sections 40 and 41); the StrongARM's
+       input pair then of low Vt devices at 4 um, for the preamplifier's
+       low outputs at ss and 125 C, and the strobe delay's capacitor grown
+       from 9.4 to 10 um for the ladder's settling under the plates' load
+       (sections 43 and 44): decisions at 22.1, 30.2 and 18.7 ns in the
+       sign-off run of commit 4da6830
      - own row cmp_decision (conversion12 bench: cmp_clk rising to the
        decision held at cmp, worst of ten, at most 33 ns at every corner);
        stretch row function_12mhz; conversion12 at the five crossings, where
-       ss_hot gives 33.09 ns (signoff/pending)
+       ss_hot gave 33.09 ns before that change and 31.41 ns after it;
+       dac_settling at the crossings, 0.219 LSB at ff_hot_high_rc
    * - Thin slope margin
      - least local slope 2.61 LSB/C at ss_cold and 2.63 to 2.64 at skewed
        crossings with 1.7 V, against 2.5
@@ -284,8 +289,8 @@ fix and the test or run that covers it now.
        units of the one 10 kOhm strip); code map fitted again by
        `make code-map`
      - own row slope_local raised to 2.75 (sweep bench; 2.85 LSB/C worst
-       in the CI run of commit 1e636a3); the front_end bench's codes at the
-       crossings
+       in the CI run of commit 1e636a3, 2.82 LSB/C in the sign-off run of
+       commit 4da6830); the front_end bench's codes at the crossings
    * - Systematic comparator offset
      - -0.9 mV without mismatch on the extracted core (cmp_offset bench, tt)
        against -0.02 mV on its schematic; code error up to 1.14 LSB
@@ -294,7 +299,8 @@ fix and the test or run that covers it now.
        auto-zero opens (hold 0.035 against 0.164 fF, clk_b 0.60 against
        0.66 fF); the comparator is drawn again as a mirrored core, and
        plate2 is switched by copies of plate1's switches: 0.02 mV at every
-       corner in the CI run of commit 1e636a3
+       corner in the CI run of commit 1e636a3 and in the sign-off run of
+       commit 4da6830
      - own row cmp_offset_nominal (cmp_offset bench without mismatch at
        0.69 V common mode, at most 0.3 mV at every corner); the sweep's
        sweep_code_error_lsb
@@ -305,7 +311,8 @@ fix and the test or run that covers it now.
      - .noise of the closed loop at ain with its real load, added to the
        comparator's estimate; the op-amp's Miller capacitor grew from 1.6
        to 2.6 pF, which narrows the loop: 0.54, 0.44 and 0.67 LSB in the CI
-       run of commit 1e636a3, wake-up at most 1.30 us at the corners
+       run of commit 1e636a3 and in the sign-off run of commit 4da6830,
+       wake-up at most 1.30 us at the corners
      - own row code_noise (cmp_noise bench: code_noise_lsb, at most
        0.8 LSB at every corner); cmp_noise at the crossings; the wake-up
        in the startup bench at the crossings

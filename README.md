@@ -52,9 +52,8 @@ operating conditions, characteristics, timing, the transfer with its
 one-point correction, noise, supply current, area and open items.
 
 The table below gives the worst figure of every row over the corners tt,
-ss_cold and ff_hot, from the CI run of commit 1e636a3 (`bash .ci/run` from
-a clean clone with an empty HOME, which runs
-`signoff run signoff/tabard_therm.toml`). The last column says what was
+ss_cold and ff_hot, from `signoff run signoff/tabard_therm.toml` on commit
+4da6830 (section 6 gives the CI run that followed). The last column says what was
 simulated. In every bench that holds sar_core it is the netlist extracted
 from its layout, with wiring capacitance only, and the bridge, amplifier
 and bias are their schematics, which is why signoff's own table says "met
@@ -70,63 +69,73 @@ out).
 |---|---|---|---|---|---|
 | conversion_time | at most 1.5 us | 1.4382 us | ss_cold | conversion | whole circuit, extracted core |
 | function_typical | at most 1.5 LSB | 0.11509 LSB | tt | conversion | whole circuit, extracted core |
-| function | at most 1.5 LSB | 0.42791 LSB | ff_hot | conversion | whole circuit, extracted core |
-| supply_current | at most 600 uA | 390.34 uA | tt | conversion | whole circuit, extracted core |
-| temperature_error | at most 3 C | 0.77724 C | ss_cold | sweep | whole circuit, extracted core |
-| slope | at least 2.5 LSB/C | 3.0612 LSB/C | ss_cold | sweep | whole circuit, extracted core |
+| function | at most 1.5 LSB | 0.42771 LSB | ff_hot | conversion | whole circuit, extracted core |
+| supply_current | at most 600 uA | 390.79 uA | tt | conversion | whole circuit, extracted core |
+| temperature_error | at most 3 C | 1.1205 C | ss_cold | sweep | whole circuit, extracted core |
+| slope | at least 2.5 LSB/C | 3.051 LSB/C | ss_cold | sweep | whole circuit, extracted core |
 | code_low | at least 16 LSB | 150 LSB | tt | sweep | whole circuit, extracted core |
 | code_high | at most 1007 LSB | 834 LSB | ss_cold | sweep | whole circuit, extracted core |
-| model_agreement | at most 2 LSB | 0 LSB | tt | sweep | model against the whole circuit, extracted core |
-| dnl | at most 0.9 LSB | 0.4447 LSB | tt sample 19 (of 20) | dnl | extracted core |
+| model_agreement | at most 2 LSB | 1 LSB | ss_cold | sweep | model against the whole circuit, extracted core |
+| dnl | at most 0.9 LSB | 0.4417 LSB | tt sample 14 (of 20) | dnl | extracted core |
 | phase_margin | at least 55 deg | 73.52 deg | ff_hot | stability | schematic, extracted core as load |
-| startup | at most 10 us | 0.33173 us | ss_cold | startup | schematic |
+| startup | at most 10 us | 0.3319 us | ss_cold | startup | schematic |
 | logic_bench | at most 0 | 0 | tt | logic | RTL and model in Icarus |
 | logic_reset | at most 0 | 0 | tt | logic | RTL and model in Icarus |
 | setup_slack | at least 0 ns | 0.4706 ns | tt | flow | routed logic, OpenSTA |
 | hold_slack | at least 0 ns | 0.1192 ns | tt | flow | routed logic, OpenSTA |
 | route_violations | at most 0 | 0 | tt | flow | routed logic, OpenSTA |
 | temperature_error_raw (stretch) | none | 53.25 C | ss_cold | sweep | whole circuit, extracted core |
-| temperature_error_stretch (stretch) | at most 1.5 C | 0.77724 C | ss_cold | sweep | whole circuit, extracted core |
+| temperature_error_stretch (stretch) | at most 1.5 C | 1.1205 C | ss_cold | sweep | whole circuit, extracted core |
 | conversion_time_12mhz (stretch) | at most 1 us | 0.95899 us | ss_cold | conversion12 | whole circuit, extracted core |
-| function_12mhz (stretch) | at most 1.5 LSB | 0.42709 LSB | ff_hot | conversion12 | whole circuit, extracted core |
+| function_12mhz (stretch) | at most 1.5 LSB | 0.42678 LSB | ff_hot | conversion12 | whole circuit, extracted core |
 | model_full_range (own row) | at least 2.5 LSB/C | 2.8 LSB/C | tt | model | model fitted to block runs (extracted core, schematic front end) |
-| model_temp_error_mismatch (own row) | at most 3 C | 0.77724 C | tt sample 14 (of 20) | model | model fitted to block runs (extracted core, schematic front end) |
-| dac_settling (own row) | at most 0.25 LSB | 0.0756 LSB | tt | dac_settling | extracted core |
-| cmp_offset_cm (own row) | at most 2 mV | 0.08 mV | tt sample 2 (of 10) | cmp_offset | extracted core |
-| cmp_gate_margin (own row) | at least 0 mV | 219.64 mV | ss_cold | conversion | whole circuit, extracted core |
-| slope_local (own row) | at least 2.75 LSB/C | 2.8494 LSB/C | ss_cold | sweep | whole circuit, extracted core |
+| model_temp_error_mismatch (own row) | at most 3 C | 0.67947 C | tt sample 18 (of 20) | model | model fitted to block runs (extracted core, schematic front end) |
+| dac_settling (own row) | at most 0.25 LSB | 0.0739 LSB | tt | dac_settling | extracted core |
+| cmp_offset_cm (own row) | at most 2 mV | 0.12 mV | tt sample 9 (of 10) | cmp_offset | extracted core |
+| cmp_gate_margin (own row) | at least 0 mV | 220.9 mV | ss_cold | conversion | whole circuit, extracted core |
+| slope_local (own row) | at least 2.75 LSB/C | 2.8243 LSB/C | ss_cold | sweep | whole circuit, extracted core |
 | cmp_offset_nominal (own row) | at most 0.3 mV | 0.02 mV | tt | cmp_offset | extracted core |
-| cmp_decision (own row) | at most 33 ns | 29.403 ns | ss_cold | conversion12 | whole circuit, extracted core |
-| cmp_offset_drift (own row) | at most 1 mV | 0.44 mV | tt sample 9 (of 10) | cmp_offset_drift | extracted core, front end schematic |
-| cmp_noise (own row) | at most 1 mV | 0.72402 mV | ff_hot | cmp_noise | extracted core and schematic front end (.noise estimate) |
-| standby_current (own row) | at most 1 uA | 0.48235 uA | tt | standby | whole circuit, extracted core |
-| opamp_offset_drift (own row) | at most 0.15 mV | 0.085641 mV | tt sample 4 (of 10) | front_end | schematic, extracted core as load |
-| code_noise (own row) | at most 0.8 LSB | 0.67404 LSB | ff_hot | cmp_noise | extracted core and schematic front end (.noise estimate) |
+| cmp_decision (own row) | at most 33 ns | 30.152 ns | ss_cold | conversion12 | whole circuit, extracted core |
+| cmp_offset_drift (own row) | at most 1 mV | 0.64 mV | tt sample 3 (of 10) | cmp_offset_drift | extracted core, front end schematic |
+| cmp_noise (own row) | at most 1 mV | 0.70961 mV | ff_hot | cmp_noise | extracted core and schematic front end (.noise estimate) |
+| standby_current (own row) | at most 1 uA | 0.48282 uA | tt | standby | whole circuit, extracted core |
+| opamp_offset_drift (own row) | at most 0.15 mV | 0.085642 mV | tt sample 4 (of 10) | front_end | schematic, extracted core as load |
+| code_noise (own row) | at most 0.8 LSB | 0.66958 LSB | ff_hot | cmp_noise | extracted core and schematic front end (.noise estimate) |
 
 The verdict of that run is SIGNOFF PASS for both configurations: every
-row is met, the stretch rows included. signoff/pending holds two rows found
-later at the corner crossings, outside CI (doc/crossings.md, section 2).
-Conversion at 12 MHz now holds at every corner (0.11, 0.30 and 0.43 LSB at
-tt, ss_cold and ff_hot).
+row is met, the stretch rows included, and signoff/sar_core.toml passes its
+DRC, LVS, extraction, row and planted fault. Conversion at 12 MHz holds at
+every corner (0.11, 0.31 and 0.43 LSB at tt, ss_cold and ff_hot), and the
+two rows that the corner crossings had missed are met there now
+(doc/crossings.md, section 2).
 
-In the same run the comparator's strobe came 17.9, 25.2 and 13.9 ns after
-cmp_clk rose at tt, ss_cold and ff_hot, with the preamplifier's gain at the
-strobe 8.7, 9.0 and 7.9 and the coupling 0.65, 0.67 and 0.62 (cmp_noise
-bench), and its decision was held at cmp 21.9, 29.4 and 20.0 ns after
-cmp_clk at 12 MHz (cmp_decision_ns of conversion12; 22.0, 29.4 and 20.0 ns
-at 8 MHz). The code error of the sweep's nine conversions stayed within
-0.29, 0.49 and 0.43 LSB at tt, ss_cold and ff_hot (sweep_code_error_lsb),
-the comparator's offset without mismatch read 0.02 mV at all three corners,
-and the whole channel drew 325 uA at ss_cold and 896 uA at ff_hot while
-converting (conversion bench; the row holds at tt only). The model agreed
-with the transistors' codes exactly at -40, 27 and 125 C at all three
-corners, and the planted faults were all caught: the Miller capacitor at a
-tenth (phase_margin), the bridge's second half drawn like the first
-(model_full_range), the logic that keeps a trial bit (logic_bench) and, in
-signoff/sar_core.toml, the missing via of the MSB leg (LVS). Sections 2 to 5
-of doc/crossings.md give the blocks' benches at the corner crossings, the
-sweep with mismatch, its comparison with the model's mismatch row, and the
-comparisons behind the offset searches and the ladder levels at DC.
+In the same run the comparator's strobe came 19.0, 26.6 and 14.7 ns after
+cmp_clk rose at tt, ss_cold and ff_hot (dac_settling bench), with the
+preamplifier's gain at the strobe 8.8, 9.0 and 8.0 and the coupling 0.64,
+0.67 and 0.62 (cmp_noise bench), and its decision was held at cmp 22.1,
+30.2 and 18.7 ns after cmp_clk at 12 MHz (cmp_decision_ns of conversion12;
+22.1, 30.2 and 18.7 ns at 8 MHz). The code error of the sweep's nine
+conversions stayed within 0.29, 0.51 and 0.43 LSB at tt, ss_cold and ff_hot
+(sweep_code_error_lsb), the comparator's offset without mismatch read
+0.02 mV at all three corners, and the whole channel drew 326 uA at ss_cold
+and 896 uA at ff_hot while converting (conversion bench; the row holds at
+tt only).
+
+At ss_cold and 27 C the amplifier's output lies 0.008 LSB below the
+boundary between codes 534 and 535 (1024 ain over vdda reads 534.992). The
+former design converted it as 534, this one as 535, which moves the
+one-point correction there by one code: the error after the correction at
+ss_cold went from 0.78 to 1.12 C at 125 C, and the model, which converts
+534, now differs from the transistors by one code at that point. At the
+other eight points the model's codes equal the transistors'. The planted
+faults were all caught: the Miller capacitor at a tenth (phase_margin), the
+bridge's second half drawn like the first (model_full_range), the logic
+that keeps a trial bit (logic_bench) and, in signoff/sar_core.toml, the
+missing via of the MSB leg (LVS). Sections 2 to 7 of doc/crossings.md give
+the blocks' benches at the corner crossings, the sweep with mismatch, its
+comparison with the model's mismatch row, the comparisons behind the offset
+searches and the ladder levels at DC, the traces behind this design's
+comparator change, and the comparator's drift on fresh seeds.
 
 The cmp_noise and code_noise figures are estimates from .noise, since
 ngspice's transient is noiseless. cmp_noise is the noise frozen on the
@@ -163,12 +172,13 @@ The core's own configuration, signoff/sar_core.toml, runs DRC, LVS and
 extraction on it, holds the extracted ladder's settling to 0.25 LSB at the
 three corners, and plants one layout fault (the via that joins the two units
 of the MSB leg left out, tests/faults/sar_core_msb_leg_via.patch), which LVS
-must catch. In the CI run of commit 1e636a3 it gave SIGNOFF PASS: DRC clean
-in Magic and KLayout, 253 devices and 17 ports matched by LVS, 3,876 fF of
-wiring extracted, the fault caught by LVS, and a settling error of at most
-0.065 LSB (ff_hot; 0.055 at tt and 0.035 at ss_cold). The core is 404.9 by
-283.8 um, 114,916 um^2 (sar_core.area_um2); the ladder takes 359.0 by
-283.8 um and the comparator 244.4 by 44.9 um, turned upright beside it.
+must catch. In `signoff run signoff/sar_core.toml` on commit 4da6830 it
+gave SIGNOFF PASS: DRC clean in Magic and KLayout, 253 devices and 17 ports
+matched by LVS, 3,879 fF of wiring extracted, the fault caught by LVS, and a
+settling error of at most 0.0525 LSB (ff_hot; 0.0459 at tt and 0.0171 at
+ss_cold). The core is 404.9 by 283.8 um, 114,916 um^2 (sar_core.area_um2);
+the ladder takes 359.0 by 283.8 um and the comparator 245.0 by 44.9 um,
+turned upright beside it.
 
 Every bench of signoff/tabard_therm.toml places sar_core, the amplifier's
 stability bench as its load, and simulates its extracted netlist with wiring
@@ -184,11 +194,9 @@ and the temperature that it reads:
     make convert
 
 `make convert` and `make code-map` simulate the schematics of every block,
-sar_core included. On commit 1e636a3 `make convert` printed code 381 and
-27.02 C. It took 29.5 minutes there, at a 0.5 ns step cap, on one thread at
-the lowest priority beside the corner crossings and the tail of a CI run;
-the same conversion took 6.1 minutes alone on the working tree that became
-commit 661ce66, and printed the same code and temperature.
+sar_core included. On commit 5236b61 `make convert` printed code 381 and
+27.02 C in 5.9 minutes, at a 0.5 ns step cap, on one thread beside the step
+check.
 
 The tests and the sign-off that CI runs:
 
@@ -253,42 +261,37 @@ command of each run.
 These runs were of the core before the comparator was drawn again; at
 ss_cold, conversion12 missed the stretch row function_12mhz at both caps.
 
-On the drawn comparator of commit 1e636a3, with its faster StrongARM, the
-comparison was run again at ss_cold and ff_hot, the corners of the longest
-decision and of the fastest latch, as
-`SIGNOFF=signoff python3 -m tabard.stepcheck --corner ss_cold --corner ff_hot`
-(the make target's command without its layout step, since the corner
-crossings read the same GDS at the time). The 0.1 ns runs came from that
-command. For lack of time in the session its 0.5 ns runs were not all
-waited for, and the 0.5 ns figures below are those of the same decks in the
-CI run of section 2 (conversion and conversion12 at the corner's own
-temperature, the sweep's conversions at the other two), whose netlists and
-step cap are the same. The sweep's conversions print no decision time.
+On the drawn comparator of commit 4da6830, with its low Vt StrongARM input
+pair and later strobe, the comparison was run again at ss_cold and ff_hot,
+the corners of the longest decision and of the fastest latch, as
+`SIGNOFF=signoff python3 -m tabard.stepcheck --corner ss_cold --corner
+ff_hot --jobs 6` (the make target's command without its layout step, since
+the corner crossings read the same GDS at the time), beside the crossings,
+the sweep with mismatch and the tail of the sign-off run (54 minutes). The
+table below gives what it printed; build/step_check/step_check.md holds it
+with the command of each run.
 
-| Bench | Corner | Temperature | Code 0.1 ns | Code 0.5 ns | Error 0.1 ns | Error 0.5 ns | Decision 0.1 ns | Decision 0.5 ns | 0.5 ns run | Holds |
-|---|---|---|---|---|---|---|---|---|---|---|
-| conversion | ss_cold | -40 C | 305 | 305 | 0.2974 | 0.2974 | 29.43 ns | 29.39 ns | CI conversion | yes |
-| conversion | ss_cold | 27 C | 534 | 534 | 0.4919 | 0.4919 | 31.26 ns | not printed | CI sweep | yes |
-| conversion | ss_cold | 125 C | 834 | 834 | 0.0271 | 0.0270 | 33.23 ns | not printed | CI sweep | yes |
-| conversion12 | ss_cold | corner | 305 | 305 | 0.3066 | 0.3065 | 29.43 ns | 29.40 ns | CI conversion12 | yes |
-| conversion | ff_hot | -40 C | 200 | 200 | 0.1172 | 0.1172 | 15.54 ns | not printed | CI sweep | yes |
+| Bench | Corner | Temperature | Code 0.1 ns | Code 0.5 ns | Error 0.1 ns | Error 0.5 ns | Decision 0.1 ns | Decision 0.5 ns | Run 0.1 ns | Run 0.5 ns | Holds |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| conversion | ss_cold | -40 C | 305 | 305 | 0.2974 | 0.2974 | 30.17 ns | 30.15 ns | 34.4 min | 7.7 min | yes |
+| conversion | ss_cold | 27 C | 535 | 535 | 0.5081 | 0.5081 | 29.75 ns | 29.75 ns | 33.3 min | 7.3 min | yes |
+| conversion | ss_cold | 125 C | 834 | 834 | 0.0272 | 0.0272 | 31.49 ns | 31.44 ns | 32.4 min | 7.0 min | yes |
+| conversion12 | ss_cold | corner | 305 | 305 | 0.3064 | 0.3064 | 30.16 ns | 30.15 ns | 31.9 min | 7.1 min | yes |
+| conversion | ff_hot | -40 C | 200 | 200 | 0.1171 | 0.1171 | 15.94 ns | 15.94 ns | 34.5 min | 8.5 min | yes |
+| conversion | ff_hot | 27 C | 432 | 432 | 0.3688 | 0.3688 | 15.98 ns | 15.98 ns | 33.5 min | 8.7 min | yes |
+| conversion | ff_hot | 125 C | 735 | 735 | 0.4277 | 0.4277 | 18.72 ns | 18.66 ns | 22.0 min | 7.7 min | yes |
+| conversion12 | ff_hot | corner | 735 | 735 | 0.4268 | 0.4268 | 18.72 ns | 18.69 ns | 18.6 min | 6.6 min | yes |
 
-Every pair that ran gave the same code, code errors within 0.0001 LSB and
-decision times within 0.04 ns. The 0.1 ns runs of ff_hot at 27 and 125 C
-and of conversion12 at ff_hot were stopped unfinished when the session's
-time ran short, so that corner's fast latch is compared at -40 C alone.
-The conversion at ss_cold and 125 C took 33.2 ns to its slowest decision at
-8 MHz, where its half period is 62.5 ns; section 2 of doc/crossings.md
-gives the same case at 12 MHz.
+Every pair gave the same code, code errors within 0.0001 LSB and decision
+times within 0.06 ns, against 0.05 LSB and 0.5 ns. The conversion at
+ss_cold and 125 C took 31.5 ns to its slowest decision at 8 MHz, where its
+half period is 62.5 ns.
 
-tt was not run again at 0.1 ns. The wake-up before the first clock stays
-2 us, against 1.30 us, the longest wake_us of the startup bench over the
-three corners in the CI run of section 2, and 1.71 us, the longest at the
-corner crossings (doc/crossings.md).
-
-One conversion at tt and 27 C on the extracted core thus took 9.7 minutes at
-0.5 ns and 20.1 minutes at 0.1 ns on one thread, with other runs sharing the
-eight cores.
+tt was last compared at commit abc1034, in the first table, and was not
+run again. The wake-up before the first clock stays 2 us, against 1.30 us,
+the longest wake_us of the startup bench over the three corners in the
+sign-off run of section 2, and 1.71 us, the longest at the corner crossings
+(doc/crossings.md).
 
 The comparator's offset searches (cmp_offset, cmp_offset_drift and the
 model bench) stop each trial at the latched decision and search narrow
@@ -300,25 +303,14 @@ temperatures at a time beside its model runs, since a whole-circuit run
 takes about 1.5 GB and three sweeps of three runs each, beside the other
 benches, ran the machine out of memory once (an ngspice run was killed).
 
-The CI run of commit 1e636a3, from a fresh clone in a temporary folder
-with an empty HOME, took 64 minutes 15 seconds and gave the figures of
-section 2, over the 30 minutes aimed at. signoff/sar_core.toml was done in
-about 18 minutes beside the channel. Of signoff/tabard_therm.toml's 64
-minutes, its rows took 57.7 minutes and its three planted faults 6.2
-minutes. In that run the twelve whole-circuit runs of the conversion bench
-and the sweep took 19 to 21 minutes each, side by side with the other
-benches, where the step check of commit abc1034 gave 6 to 11 minutes for
-such a run six at a time; conversion12 started only when the conversions
-were done, at 19 minutes, the model's mismatch samples ran from 22 to 41
-minutes, and the comparator's offset benches, which now also run at
-ss_cold and ff_hot without mismatch for cmp_offset_nominal, ended at 53
-minutes. The cause of the slower whole-circuit runs was not traced. For its
-last 32 minutes three corner-crossing runs and one `make convert` shared
-the machine at the lowest priority. The CI run of commit bbb48d7, before
-these changes, took 27 minutes 39 seconds with nothing else running.
+The sign-off run of section 2, `signoff run signoff/tabard_therm.toml -j 5`
+on commit 4da6830 beside the corner crossings, the mismatch sweep and the
+step check, took 76.5 minutes: 66.9 minutes for its rows and 9.6 for its
+three planted faults; `signoff run signoff/sar_core.toml -j 1` beside it
+took 25.5 minutes, 18 of them in DRC.
 
-Outside CI, the corner crossings ran after the CI run of commit 1e636a3
-as `SIGNOFF=signoff python3 -m tabard.crossings corners --jobs 3`, beside the
-step check (91 minutes). The mismatch sweep was not run again on this design.
-`SIGNOFF=signoff python3 -m tabard.model --sweep` (the model-sweep target's
-command) took about 7 minutes at the lowest priority beside them.
+Outside CI, on commit 4da6830, the corner crossings took 101 minutes
+(`SIGNOFF=signoff python3 -m tabard.crossings corners --jobs 2`), the
+mismatch sweep 51 minutes (`... mismatch --jobs 3`) and the step check
+54 minutes, all side by side; `SIGNOFF=signoff python3 -m tabard.model
+--sweep` (the model-sweep target's command) took 5.8 minutes beside them.

@@ -38,44 +38,45 @@ prints no figure, and when a row is missed.
 
 ## 2 Results
 
-The crossings ran on commit 1e636a3, whose design gives the CI figures of
-the README, with only records changed since, as
-`SIGNOFF=signoff python3 -m tabard.crossings corners --jobs 3` (the make
-target's command without its layout step, since the step check read the
-same GDS at the time), at the lowest priority after the CI run and beside
-the step check (91 minutes). In every run sar_core is the netlist extracted
-from its layout and the other blocks are their schematics. All 45 runs gave their figures. The
-rows of front_end, cmp_offset, dnl and cmp_offset_drift carry mismatch
-samples, so at the crossings they ran once without mismatch and were not
-judged; their figures are printed below against the limits of those rows.
-The local slope is the least end slope of the quadratic through the
-front_end bench's ideal codes at -40, 27 and 125 C, which the sweep's
-slope_local row reads from converted codes. The table below gives the main
-figure of each bench; build/crossings/crossings.md of that run holds every
-printed figure and the command of each line, of the form
+The crossings ran on commit 4da6830 as
+`SIGNOFF=signoff python3 -m tabard.crossings corners --jobs 2` (the make
+target's command without its layout step, which had drawn the same GDS just
+before), beside the sign-off run of the README and the sweep with mismatch
+(101 minutes). Its report names commit 5236b61 with uncommitted changes:
+during the run HEAD moved on to that commit, which changes one comment of
+ip/comparator.spice, and the documents were being edited. In every run sar_core is the netlist extracted from its
+layout and the other blocks are their schematics. All 45 runs gave their
+figures. The rows of front_end, cmp_offset, dnl and cmp_offset_drift carry
+mismatch samples, so at the crossings they ran once without mismatch and
+were not judged; their figures are printed below against the limits of
+those rows. The local slope is the least end slope of the quadratic
+through the front_end bench's ideal codes at -40, 27 and 125 C, which the
+sweep's slope_local row reads from converted codes. The table below gives
+the main figure of each bench; build/crossings/crossings.md of that run
+holds every printed figure and the command of each line, of the form
 `signoff sim build/crossings/tabard_therm_crossings.toml BENCH --corner
 CORNER -j 1`.
 
 | Corner | Phase margin (deg) | Start-up (us) | Wake-up (us) | Op-amp drift (mV) | Local slope (LSB/C) | Offset (mV) | Offset change over common mode (mV) | Settling (LSB) | DNL (LSB) | Comparator drift (mV) | Comparator noise (mV rms) | Code noise (LSB rms) | Strobe after cmp_clk (ns) | Decision at 12 MHz (ns) | Code error at 12 MHz (LSB) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold_low_rc | 79.4 | 0.265 | 0.88 | 0.050 | 2.87 | 0.02 | 0.08 | 0.0157 | 0.046 | 0.04 | 0.46 | 0.499 | 19.2 | 23.8 | 0.097 |
-| ff_hot_high_rc | 77.2 | 0.273 | 1.51 | 0.036 | 2.86 | -0.02 | 0.04 | 0.2563 | 0.032 | 0.04 | 0.60 | 0.587 | 19.3 | 24.5 | 0.219 |
-| ff_hot_low_vdd | 74.2 | 0.251 | 0.72 | 0.033 | 2.89 | 0.02 | 0.04 | 0.0212 | 0.051 | 0.12 | 0.71 | 0.737 | 15.3 | 23.2 | 0.505 |
-| ss_hot | 78.2 | 0.318 | 1.71 | 0.048 | 2.84 | 0.02 | 0.00 | 0.1169 | 0.014 | 0.04 | 0.54 | 0.616 | 24.4 | 33.1 | 0.014 |
-| ff_cold | 78.0 | 0.217 | 0.77 | 0.034 | 2.89 | 0.02 | 0.04 | 0.0137 | 0.040 | 0.08 | 0.52 | 0.483 | 13.2 | 15.5 | 0.112 |
+| ss_cold_low_rc | 79.4 | 0.265 | 0.88 | 0.050 | 2.87 | 0.02 | 0.04 | 0.0097 | 0.049 | 0.00 | 0.45 | 0.497 | 20.1 | 23.76 | 0.097 |
+| ff_hot_high_rc | 77.2 | 0.273 | 1.51 | 0.036 | 2.86 | -0.06 | 0.04 | 0.2190 | 0.032 | 0.00 | 0.58 | 0.583 | 20.7 | 24.22 | 0.218 |
+| ff_hot_low_vdd | 74.2 | 0.251 | 0.72 | 0.033 | 2.89 | 0.02 | 0.04 | 0.0327 | 0.051 | 0.08 | 0.70 | 0.732 | 16.1 | 20.91 | 0.505 |
+| ss_hot | 78.2 | 0.318 | 1.71 | 0.048 | 2.84 | 0.02 | 0.00 | 0.1006 | 0.014 | 0.08 | 0.54 | 0.613 | 25.8 | 31.41 | 0.014 |
+| ff_cold | 78.0 | 0.217 | 0.77 | 0.034 | 2.89 | 0.02 | 0.00 | 0.0022 | 0.040 | 0.04 | 0.51 | 0.481 | 14.0 | 15.93 | 0.112 |
 
 The limits are 55 deg, 10 us, 0.15 mV, 2.75 LSB/C, 0.3 mV, 2.0 mV,
 0.25 LSB, 0.9 LSB, 1.0 mV, 1.0 mV rms, 0.8 LSB rms, 33 ns and 1.5 LSB, in
 the order of the table; the wake-up is held against the 2 us that the
-whole-circuit benches wait, and the strobe has none. No block stopped working. Two rows were
-missed, each by a little: cmp_decision at ss_hot, 33.09 ns against 33 ns,
-where conversion12 still converted within 0.014 LSB, and dac_settling at
-ff_hot_high_rc, 0.2563 LSB against 0.25, where the strobe now comes 19.2 ns
-after cmp_clk against 31.8 ns before. Both stand in signoff/pending
-(Tabard-therm design failures, section 42). Every other judged row held:
-phase_margin, startup, cmp_noise, code_noise and function_12mhz. The
-longest wake-up, 1.71 us at ss_hot, stays under the 2 us before the first
-start, and the least local slope is 2.84 LSB/C, also at ss_hot.
+whole-circuit benches wait, and the strobe has none. No block stopped
+working and every judged row held: phase_margin, startup, dac_settling,
+cmp_noise, code_noise, cmp_decision and function_12mhz. The two rows that
+the design of commit 1e636a3 missed here, cmp_decision at ss_hot (33.09 ns)
+and dac_settling at ff_hot_high_rc (0.2563 LSB), read 31.41 ns and
+0.219 LSB; section 6 gives their traces and Tabard-therm design failures,
+sections 43 and 44, their fixes. The longest wake-up, 1.71 us at ss_hot,
+stays under the 2 us before the first start, and the least local slope is
+2.84 LSB/C, also at ss_hot.
 
 The noise bench's hold of the floating gates for its amplifying phase, a
 noiseless 1 GOhm from each gate to its own pre node in the bench's copy of
@@ -85,11 +86,11 @@ hold's corner lies two decades below the 1 MHz where the integral starts.
 
 | Corner | Preamplifier gain | Coupling | gm ratio | Gate from pre (mV) | Hold corner (kHz) | Front end at ain (mV rms) |
 |---|---|---|---|---|---|---|
-| ss_cold_low_rc | 8.63 | 0.614 | 0.99994 | 0.55 | 9.7 | 0.69 |
-| ff_hot_high_rc | 8.88 | 0.671 | 1.00000 | 0.20 | 9.2 | 0.91 |
-| ff_hot_low_vdd | 7.38 | 0.625 | 1.00010 | 0.21 | 9.6 | 1.00 |
-| ss_hot | 8.11 | 0.682 | 1.00010 | 0.13 | 8.3 | 0.86 |
-| ff_cold | 9.14 | 0.607 | 0.99993 | 0.60 | 10.6 | 0.73 |
+| ss_cold_low_rc | 8.68 | 0.613 | 0.99994 | 0.55 | 9.7 | 0.69 |
+| ff_hot_high_rc | 9.07 | 0.670 | 1.00000 | 0.20 | 9.2 | 0.91 |
+| ff_hot_low_vdd | 7.53 | 0.624 | 1.00010 | 0.21 | 9.6 | 1.00 |
+| ss_hot | 8.21 | 0.682 | 1.00010 | 0.13 | 8.3 | 0.86 |
+| ff_cold | 9.30 | 0.606 | 0.99993 | 0.60 | 10.6 | 0.73 |
 
 ## 3 Mismatch sweep
 
@@ -109,28 +110,27 @@ number). For each seed the target prints the codes at -40, 27 and 125 C, the
 worst temperature error after the one-point correction (temp_error_c) and
 the worst error before it (raw_error_c).
 
-It ran on the working tree of commit abc1034, with the extracted core, as
+It ran on commit 4da6830, with the extracted core, as
 `SIGNOFF=signoff python3 -m tabard.crossings mismatch --jobs 3`, the
 target's command without its layout step, since `make crossings` was
-drawing and reading the same GDS at the time (31 minutes). The table below
-gives what it printed.
+reading the same GDS at the time, beside the sign-off run, the crossings
+and the step check (51 minutes). The table below gives what it printed.
 
 | Seed | Code at -40 C | Code at 27 C | Code at 125 C | Error after correction (C) | Error before correction (C) |
 |---|---|---|---|---|---|
-| 1 | 189 | 401 | 678 | 0.44 | 3.84 |
-| 2 | 178 | 390 | 668 | 0.82 | 0.58 |
-| 3 | 159 | 372 | 650 | 0.82 | 6.69 |
-| 4 | 200 | 411 | 688 | 0.44 | 7.63 |
-
-These runs were of the design at gain 11 with the comparator before it
-was drawn again, and the mismatch sweep was not run again on this design.
+| 1 | 156 | 387 | 689 | 0.09 | 1.97 |
+| 2 | 148 | 379 | 681 | 0.09 | 0.78 |
+| 3 | 126 | 358 | 662 | 0.60 | 7.28 |
+| 4 | 164 | 394 | 696 | 0.32 | 4.39 |
 
 With mismatch in the whole loop, the error after the one-point correction
-stays within 0.82 C at tt for the four seeds, against 3 C, and within the
-1.5 C of the stretch row. Mismatch moves the codes by up to 22 LSB, which
-the correction takes out: the errors before it reach 7.6 C. The typical
-code map gives 181, 392 and 669 without mismatch (CI run of commit
-abc1034).
+stays within 0.60 C at tt for the four seeds, against 3 C, and within the
+1.5 C of the stretch row. Mismatch moves the codes by up to 24 LSB, which
+the correction takes out: the errors before it reach 7.3 C. The typical
+code map gives 150, 381 and 683 without mismatch (sign-off run of commit
+4da6830). The previous run of this target, on commit abc1034 at gain 11
+with the comparator before it was drawn again, gave 0.44 to 0.82 C after
+the correction for the same seeds.
 
 ## 4 Offset search
 
@@ -352,3 +352,99 @@ same seed draws other mismatch, and the two are compared as distributions
 only. Most of the model's error is the code map's own curvature, which
 gives 0.79 C without mismatch, so the correction leaves little of the
 mismatch behind.
+
+## 6 Traces of the two misses
+
+The two rows missed at the crossings by the design of commit 1e636a3
+(section 2 of the former results: cmp_decision at ss_hot, 33.09 ns, and
+dac_settling at ff_hot_high_rc, 0.2563 LSB) were traced on the extracted
+core of that design (the layout of commit 63ce96c, which differs in records
+alone). The traces ran outside the project's targets, from folders under
+build/ that are not kept: the conversion12 deck with more comparator nodes
+saved (its figures equal those of the crossing runs), and copies of the
+crossing runs' decks whose extracted netlist had single device lines
+changed, with all the drawn wiring left as it was. The fixes of commit
+4da6830 were chosen from these runs; section 2 gives the drawn result.
+
+The table below follows the decision that set cmp_decision_ns in
+conversion12 at ss_hot and at ss_cold, with the difference at the
+StrongARM's inputs at the strobe; times are in ns after cmp_clk rises.
+
+| Corner | Decision | Preamplifier outputs at the strobe | Input at the strobe | Strobe | o1 and o2 split | set_b or reset_b falls | cmp held |
+|---|---|---|---|---|---|---|---|
+| ss_cold | tenth | 1.08 to 1.12 V | 9 mV | 25.2 | 27.1 | 28.6 | 29.40 |
+| ss_hot | ninth | 0.83 to 0.86 V | 4 mV | 24.4 | 30.7 | 32.3 | 33.09 |
+
+At ss and 125 C the beta multiplier's current, and with it the drop on the
+preamplifier's loads, is largest, so the StrongARM's input pair had about
+0.3 V of overdrive; o1 and o2 fell at its current, through the split and
+on to the inverters after them. The table below gives conversion12's
+cmp_decision_ns at ss_hot for other input pairs, and for the input pair
+kept with the strobe delay's capacitor grown (code 834 in every run).
+
+| Input pair | Strobe capacitor | cmp_decision_ns at ss_hot | At ss_cold |
+|---|---|---|---|
+| 2 um, regular Vt (drawn) | 9.4 um | 33.09 | 29.40 |
+| 3 um, regular Vt | 9.4 um | 32.14 | |
+| 4 um, regular Vt | 9.4 um | 31.50 | |
+| 2 um, low Vt | 9.4 um | 30.54 | |
+| 4 um, low Vt | 9.4 um | 29.73 | |
+| 4 um, low Vt | 10 um | 31.28 | 30.08 |
+
+At ff_hot_high_rc, 62 ns after the step 512 to 768, vdac was still 1.0 LSB
+short when cmp_clk rose, closing with a time constant near 15 ns; the
+ladder alone settles several times faster. A step from 512 to 768 at that
+crossing, with the bit driven from an ideal source and cmp_clk held low,
+left the errors below 60 ns after the step.
+
+| Circuit on vdac | Error 60 ns after the step (LSB) |
+|---|---|
+| ladder schematic with 250 fF | 0.0016 |
+| sar_core schematic, comparator in auto-zero | 0.79 |
+| sar_core extracted, comparator in auto-zero | 1.41 |
+
+In auto-zero both plates sit on vdac and each preamplifier gate is tied to
+its own drain. A vdac step carries the gates' common mode with it, and the
+pair's fixed tail leaves only the load resistors to bring it back, so the
+plates go on drawing charge from the ladder: on the schematic the gates
+still sat 40 mV above their settled level 60 ns after the step. The
+dac_settling bench at ff_hot_high_rc on the extracted netlist gave the
+errors below for later strobes.
+
+| Input pair | Strobe capacitor | Strobe after cmp_clk (ns) | settle_error_lsb |
+|---|---|---|---|
+| 2 um, regular Vt (drawn) | 9.4 um | 19.21 | 0.2563 |
+| 2 um, regular Vt | 10.4 um | 21.72 | 0.1754 |
+| 2 um, regular Vt | 11.4 um | 24.43 | 0.1188 |
+| 4 um, low Vt | 10 um | 20.67 | 0.2093 |
+
+Commit 4da6830 draws the last line of both tables: the input pair of low
+Vt devices at 4 um and the strobe capacitor at 10 um. A larger capacitor
+would widen the ladder's margin at the cost of the decision's at ss_hot,
+and the two margins were kept alike.
+
+## 7 Comparator drift with fresh seeds
+
+The row cmp_offset_drift read 0.64 mV at tt sample 3 in the sign-off run
+of commit 4da6830, against 1 mV, where the design before it gave 0.44 mV
+at sample 9. Its ten fixed seeds are a sample of the spread, so ten fresh
+samples ran outside CI as
+`signoff sim signoff/tabard_therm.toml cmp_offset_drift --corner tt
+--samples 10 --seed 2 -j 3` on the same commit (11 minutes). The table
+below gives both sets.
+
+| Samples | Drift of each sample (mV) | Largest (mV) | Root mean square (mV) |
+|---|---|---|---|
+| row's seeds 1 to 10 | 0.04, 0.08, 0.64, 0.12, 0.20, 0.12, 0.48, 0.28, 0.52, 0.20 | 0.64 | 0.33 |
+| fresh seeds 20001 to 20010 | 0.40, 0.20, 0.20, 0.08, 0.40, 0.12, 0.20, 0.16, 0.40, 0.24 | 0.40 | 0.26 |
+
+The figure is the larger of the two offset changes, from 27 to -40 C and
+from 27 to 125 C, on a 40 uV grid. Over the 20 samples its root mean
+square is 0.30 mV; taken as the spread of each change, 1 mV lies about 3.3
+standard deviations out. No hand prediction of the drift was made, and its
+mechanism was not traced: in sample 3 the offset moves steadily with
+temperature (0.82, 0.30 and -0.34 mV at -40, 27 and 125 C). The design
+before the change gave 0.16, 0.28 and 0.08 mV on seeds 1 to 3 (the same
+command with `--samples 3` on a work tree of commit 63ce96c); with other
+device types in the StrongARM the same seed need not draw the same
+circuit, so the two designs are compared as spreads only.

@@ -68,9 +68,8 @@ block benches (Tabard-therm corner crossings, section 2).
 ## 4 Electrical characteristics
 
 The table below gives the worst figure of every row of the specification
-and of the project's own rows over the three corners, from the CI run of
-commit 1e636a3 (`bash .ci/run` from a clean clone, which ran
-`signoff run signoff/tabard_therm.toml`; SIGNOFF PASS). Each figure is
+and of the project's own rows over the three corners, from
+`signoff run signoff/tabard_therm.toml` on commit 4da6830 (SIGNOFF PASS). Each figure is
 reproduced by `signoff sim signoff/tabard_therm.toml BENCH --corner CORNER`.
 The source column says what was simulated: "extracted core" is sar_core's
 netlist extracted from its layout with wiring capacitance, the front end
@@ -83,46 +82,49 @@ mismatch samples at tt.
 |---|---|---|---|---|---|
 | Conversion time at 8 MHz, start to done, extracted DAC and comparator | at most 1.5 us | 1.4382 us | ss_cold | conversion | extracted core, schematic front end |
 | Code against the amplifier output, whole circuit on transistors, typical corner | at most 1.5 LSB | 0.11509 LSB | tt | conversion | extracted core, schematic front end |
-| Code against the amplifier output, whole circuit on transistors, every corner | at most 1.5 LSB | 0.42791 LSB | ff_hot | conversion | extracted core, schematic front end |
-| Supply current while converting, 1.8 V, 27 C | at most 600 uA | 390.34 uA | tt | conversion | extracted core, schematic front end |
-| Error at -40, 27 and 125 C after one-point offset correction, whole circuit on transistors | at most 3 C | 0.77724 C | ss_cold | sweep | extracted core, schematic front end |
-| Least slope between -40, 27 and 125 C, whole circuit on transistors | at least 2.5 LSB/C | 3.0612 LSB/C | ss_cold | sweep | extracted core, schematic front end |
+| Code against the amplifier output, whole circuit on transistors, every corner | at most 1.5 LSB | 0.42771 LSB | ff_hot | conversion | extracted core, schematic front end |
+| Supply current while converting, 1.8 V, 27 C | at most 600 uA | 390.79 uA | tt | conversion | extracted core, schematic front end |
+| Error at -40, 27 and 125 C after one-point offset correction, whole circuit on transistors | at most 3 C | 1.1205 C | ss_cold | sweep | extracted core, schematic front end |
+| Least slope between -40, 27 and 125 C, whole circuit on transistors | at least 2.5 LSB/C | 3.051 LSB/C | ss_cold | sweep | extracted core, schematic front end |
 | Lowest code from -40 to 125 C | at least 16 LSB | 150 LSB | tt | sweep | extracted core, schematic front end |
 | Highest code from -40 to 125 C | at most 1007 LSB | 834 LSB | ss_cold | sweep | extracted core, schematic front end |
-| Model code against the transistors at -40, 27 and 125 C | at most 2 LSB | 0 LSB | tt | sweep | model against the transistors |
-| DNL at the carries into bits 6 to 9, extracted DAC, fixed-seed mismatch | at most 0.9 LSB | 0.4447 LSB | tt sample 19 of 20 | dnl | extracted core |
+| Model code against the transistors at -40, 27 and 125 C | at most 2 LSB | 1 LSB | ss_cold | sweep | model against the transistors |
+| DNL at the carries into bits 6 to 9, extracted DAC, fixed-seed mismatch | at most 0.9 LSB | 0.4417 LSB | tt sample 14 of 20 | dnl | extracted core |
 | Difference amplifier loop phase margin, loaded by the comparator | at least 55 deg | 73.52 deg | ff_hot | stability | schematic, extracted core as load |
-| Bias current within 1% of final after a 10 us supply ramp | at most 10 us | 0.33173 us | ss_cold | startup | schematic |
+| Bias current within 1% of final after a 10 us supply ramp | at most 10 us | 0.3319 us | ss_cold | startup | schematic |
 | Self-checking bench of the SAR logic around the model | at most 0 | 0 | tt | logic | RTL with the model, Icarus |
 | Unknown outputs after reset, in Icarus | at most 0 | 0 | tt | logic | RTL with the model, Icarus |
 | Worst setup slack at the slow and fast corners, 5% derate | at least 0 ns | 0.4706 ns | tt | flow | routed logic, OpenSTA |
 | Worst hold slack at the slow and fast corners, 5% derate | at least 0 ns | 0.1192 ns | tt | flow | routed logic, OpenSTA |
 | Routing violations of the SAR logic | at most 0 | 0 | tt | flow | routed logic, OpenSTA |
 | Error at -40, 27 and 125 C before the offset correction, printed only (stretch) | printed only | 53.25 C | ss_cold | sweep | extracted core, schematic front end |
-| temperature_error_stretch (stretch) | at most 1.5 C | 0.77724 C | ss_cold | sweep | extracted core, schematic front end |
+| temperature_error_stretch (stretch) | at most 1.5 C | 1.1205 C | ss_cold | sweep | extracted core, schematic front end |
 | conversion_time_12mhz (stretch) | at most 1 us | 0.95899 us | ss_cold | conversion12 | extracted core, schematic front end |
-| function_12mhz (stretch) | at most 1.5 LSB | 0.42709 LSB | ff_hot | conversion12 | extracted core, schematic front end |
+| function_12mhz (stretch) | at most 1.5 LSB | 0.42678 LSB | ff_hot | conversion12 | extracted core, schematic front end |
 | Least model code slope over the 5 C steps from -40 to 125 C, parameters from the corner's block runs | at least 2.5 LSB/C | 2.8 LSB/C | tt | model | model |
-| Model error over the 5 C steps after the one-point correction, parameters from each mismatch sample's block runs | at most 3 C | 0.77724 C | tt sample 14 of 20 | model | model |
-| Ladder error at the comparator strobe after the steps 0 to 512, 512 to 256 and 512 to 768 at 8 MHz | at most 0.25 LSB | 0.0756 LSB | tt | dac_settling | extracted core |
-| Comparator offset change from 0.69 V over 0.3 to 1.35 V common mode, fixed-seed mismatch | at most 2 mV | 0.08 mV | tt sample 2 of 10 | cmp_offset | extracted core |
-| Supply less the highest coupled preamplifier gate from start to done, so no gate exceeds its rating | at least 0 mV | 219.64 mV | ss_cold | conversion | extracted core, schematic front end |
-| Least end slope of the quadratic through the codes at -40, 27 and 125 C, whole circuit on transistors | at least 2.75 LSB/C | 2.8494 LSB/C | ss_cold | sweep | extracted core, schematic front end |
+| Model error over the 5 C steps after the one-point correction, parameters from each mismatch sample's block runs | at most 3 C | 0.67947 C | tt sample 18 of 20 | model | model |
+| Ladder error at the comparator strobe after the steps 0 to 512, 512 to 256 and 512 to 768 at 8 MHz | at most 0.25 LSB | 0.0739 LSB | tt | dac_settling | extracted core |
+| Comparator offset change from 0.69 V over 0.3 to 1.35 V common mode, fixed-seed mismatch | at most 2 mV | 0.12 mV | tt sample 9 of 10 | cmp_offset | extracted core |
+| Supply less the highest coupled preamplifier gate from start to done, so no gate exceeds its rating | at least 0 mV | 220.9 mV | ss_cold | conversion | extracted core, schematic front end |
+| Least end slope of the quadratic through the codes at -40, 27 and 125 C, whole circuit on transistors | at least 2.75 LSB/C | 2.8243 LSB/C | ss_cold | sweep | extracted core, schematic front end |
 | Comparator offset without mismatch at 0.69 V common mode, extracted core | at most 0.3 mV | 0.02 mV | tt | cmp_offset | extracted core |
-| cmp_clk rising to the decision held at cmp, worst of the ten decisions of a conversion at 12 MHz | at most 33 ns | 29.403 ns | ss_cold | conversion12 | extracted core, schematic front end |
-| Comparator offset change from 27 C to -40 and 125 C at the code converted at each temperature, fixed-seed mismatch | at most 1 mV | 0.44 mV | tt sample 9 of 10 | cmp_offset_drift | extracted core, schematic front end |
-| Comparator input-referred noise of one decision, estimate from .noise: charge frozen by the auto-zero and the preamplifier over its bandwidth | at most 1 mV | 0.72402 mV | ff_hot | cmp_noise | extracted core, schematic front end, .noise estimate |
-| Supply current with en low and the clock stopped, transient, whole channel | at most 1 uA | 0.48235 uA | tt | standby | extracted core, schematic front end |
-| Op-amp input-referred offset change from 27 C to -40 and 125 C, fixed-seed mismatch | at most 0.15 mV | 0.085641 mV | tt sample 4 of 10 | front_end | schematic, extracted core as load |
-| Input-referred code noise of one conversion, front end at ain and comparator, estimate from .noise | at most 0.8 LSB | 0.67404 LSB | ff_hot | cmp_noise | extracted core, schematic front end, .noise estimate |
+| cmp_clk rising to the decision held at cmp, worst of the ten decisions of a conversion at 12 MHz | at most 33 ns | 30.152 ns | ss_cold | conversion12 | extracted core, schematic front end |
+| Comparator offset change from 27 C to -40 and 125 C at the code converted at each temperature, fixed-seed mismatch | at most 1 mV | 0.64 mV | tt sample 3 of 10 | cmp_offset_drift | extracted core, schematic front end |
+| Comparator input-referred noise of one decision, estimate from .noise: charge frozen by the auto-zero and the preamplifier over its bandwidth | at most 1 mV | 0.70961 mV | ff_hot | cmp_noise | extracted core, schematic front end, .noise estimate |
+| Supply current with en low and the clock stopped, transient, whole channel | at most 1 uA | 0.48282 uA | tt | standby | extracted core, schematic front end |
+| Op-amp input-referred offset change from 27 C to -40 and 125 C, fixed-seed mismatch | at most 0.15 mV | 0.085642 mV | tt sample 4 of 10 | front_end | schematic, extracted core as load |
+| Input-referred code noise of one conversion, front end at ain and comparator, estimate from .noise | at most 0.8 LSB | 0.66958 LSB | ff_hot | cmp_noise | extracted core, schematic front end, .noise estimate |
 
 Every row holds, the stretch rows included: conversion at 12 MHz reads
 within 0.43 LSB at every corner. Figures printed beside the rows in the same
-run: the whole channel drew 325 uA at ss_cold and 896 uA at ff_hot while
-converting; the code error stayed within 0.49 LSB at every point of the
+run: the whole channel drew 326 uA at ss_cold and 896 uA at ff_hot while
+converting; the code error stayed within 0.51 LSB at every point of the
 sweep; the comparator's offset without mismatch read 0.02 mV at every
 corner; and the model's codes equalled the transistors' at -40, 27 and
-125 C at every corner.
+125 C at every corner but one: at ss_cold and 27 C the amplifier's output
+lies 0.008 LSB below the boundary of codes 534 and 535, the transistors
+convert 535 and the model 534, and that one code moves the one-point
+correction there, which gives the 1.12 C at ss_cold.
 
 The ladder's DNL at the carries into bits 6 to 9 is shown below for the 20
 fixed-seed samples at tt, from its levels at DC on the extracted core.
@@ -156,10 +158,11 @@ The ladder settles while clk is high. The comparator clock is
 cmp_clk = not clk and evaluate, so the comparator evaluates while clk is
 low, from the falling edge after e1 to the one after e10, and resets when
 clk rises, after the logic has stored its decision. Its strobe waits a high_po and MIM delay
-(13.9 to 25.2 ns over the corners) for the auto-zeroed preamplifier to settle,
-and the decision is held at cmp at most 29.4 ns after cmp_clk rises
-(cmp_decision_ns, conversion12 bench at ss_cold), inside the 41.7 ns half
-period of a 12 MHz clock.
+(14.7 to 26.6 ns over the corners) for the auto-zeroed preamplifier and the
+ladder to settle, and the decision is held at cmp at most 30.2 ns after
+cmp_clk rises (cmp_decision_ns, conversion12 bench at ss_cold), inside the
+41.7 ns half period of a 12 MHz clock. At the corner crossings the decision
+took at most 31.41 ns (ss_hot), outside CI.
 
 ```
 edge        e0      e1      e2      e3    ...     e10     e11     e12
@@ -249,14 +252,14 @@ bandwidth sets it. The comparator's is the charge that the auto-zero
 freezes on the coupling capacitors and the preamplifier's output noise over
 its bandwidth, referred to the input. The two add in quadrature to the code
 noise of one conversion, in LSB of the corner's supply and in degrees
-through the local slope of the sweep at that corner (2.86, 2.85 and
+through the local slope of the sweep at that corner (2.86, 2.82 and
 2.87 LSB/C).
 
 | Corner | Front end at ain | Comparator | Code noise | In temperature |
 |---|---|---|---|---|
 | tt, 1.8 V | 0.79 mV rms | 0.52 mV rms | 0.54 LSB rms | 0.19 C rms |
 | ss_cold, 1.7 V | 0.61 mV rms | 0.40 mV rms | 0.44 LSB rms | 0.16 C rms |
-| ff_hot, 1.9 V | 1.02 mV rms | 0.72 mV rms | 0.67 LSB rms | 0.23 C rms |
+| ff_hot, 1.9 V | 1.02 mV rms | 0.71 mV rms | 0.67 LSB rms | 0.23 C rms |
 
 The gain network's resistors give the largest share of the front end's
 noise, then the op-amp (mostly its NMOS load mirror) and the bridge; the
@@ -288,7 +291,7 @@ tt, 1.8 V and 27 C, and the second at tt.
 
 | Condition | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Converting, 8 MHz | 390 uA | 325 uA | 896 uA |
+| Converting, 8 MHz | 391 uA | 326 uA | 896 uA |
 | Standby, en low | 0.48 uA | not run | not run |
 
 The bridge takes about 90 uA at tt, the op-amp and gain network about
@@ -322,25 +325,26 @@ against its drawn box.
 The IP has the limits and open items below.
 
 - Conversion at 12 MHz holds at every corner, with the decision at cmp at
-  most 29.4 ns after cmp_clk rises (ss_cold) against the 41.7 ns half
-  period. At the crossing ss_hot it took 33.09 ns, still converting
-  within 0.014 LSB, and at ff_hot_high_rc the ladder's settling error at
-  the strobe reached 0.256 LSB against the 0.25 LSB of its own row
-  (Tabard-therm corner crossings, section 2); both stand in
-  signoff/pending.
-- The error after the one-point correction was within 0.78 C on
+  most 30.2 ns after cmp_clk rises (ss_cold) against the 41.7 ns half
+  period. At the five corner crossings, outside CI, the decision took at
+  most 31.41 ns (ss_hot) and the ladder's error at the strobe at most
+  0.219 LSB (ff_hot_high_rc), against 33 ns and 0.25 LSB (Tabard-therm
+  corner crossings, section 2).
+- The error after the one-point correction was within 1.12 C on
   transistors at the three corners (-40, 27 and 125 C) and within 0.78 C
   on the model every 5 C, against the 1.5 C stretch row; without the
-  correction it reaches 53 C at ss_cold.
+  correction it reaches 53 C at ss_cold. The 1.12 C is one code at
+  ss_cold and 27 C, where the amplifier's output lies 0.008 LSB from a
+  code boundary (section 4).
 - Only sar_core is drawn. The bridge, amplifier and bias are simulated as
   schematics with estimated wire loads, and their area is an estimate.
 - Noise is an estimate from .noise (section 7); no code histogram was
   simulated.
 - The comparator's offset and the op-amp's drift were run with 10 fixed-seed
   mismatch samples, the DNL with 20 and the model's whole loop with 20, at
-  tt alone. The whole circuit with mismatch was last run for four seeds,
-  outside CI, on the design before the gain of 12 and the comparator drawn
-  again (Tabard-therm corner crossings, section 3); it was not run again.
+  tt alone. The whole circuit with mismatch ran for four seeds at tt,
+  outside CI: within 0.60 C after the correction (Tabard-therm corner
+  crossings, section 3).
 - The code map was fitted to the schematic of every block at gain 12; the
   drawn core gives the same codes at tt (150, 381 and 683 at -40, 27 and
   125 C).

@@ -534,4 +534,51 @@ its fix, newest last.
   second is not traced; the strobe now comes 19 ns after cmp_clk there
   against 32 ns before, and plate2's switches now release and catch vdac's
   load like plate1's.
-- Fix: none yet. Both stand in signoff/pending.
+- Fix: sections 43 and 44.
+
+## 43 Decision at ss_hot starved by the preamplifier's common mode
+
+- Symptom: at the crossing ss_hot, conversion12's slowest decision (4 mV
+  at the StrongARM's inputs) split 6.3 ns after the strobe, and cmp held it
+  33.09 ns after cmp_clk. At ss_cold the slowest, 9 mV, split 1.9 ns after
+  its strobe.
+- Cause: the preamplifier's outputs sit at 0.83 to 0.86 V at ss and
+  125 C (1.08 to 1.12 V at ss_cold), since the beta multiplier's current
+  rises as mobility falls. The StrongARM's input pair then had about 0.3 V
+  of overdrive, and its current, not the latch, set how fast o1 and o2
+  fell, through the split and on to the inverters after them.
+- Fix: input pair of low Vt devices at 4 um (was 2 um regular Vt). On the
+  extracted netlist of the former core with only those lines changed,
+  conversion12 at ss_hot gave 32.14 and 31.50 ns at 3 and 4 um, 30.54 and
+  29.73 ns with low Vt at 2 and 4 um (corner crossings, section 6).
+  Drawn with the strobe delay of section 44 (commit 4da6830), the crossing
+  gave 31.41 ns, and the sign-off corners 22.1, 30.2 and 18.7 ns at tt,
+  ss_cold and ff_hot. This was the second attempt at the row at this
+  crossing; the first was section 41.
+
+## 44 Ladder's tail under the comparator's auto-zero
+
+- Symptom: the ladder's error at the strobe reached 0.2563 LSB at
+  ff_hot_high_rc, after the step 512 to 768; 62 ns after the step, when
+  cmp_clk rises, vdac was still 1.0 LSB short and closing with a time
+  constant near 15 ns.
+- Cause: in auto-zero both plates sit on vdac, and each gate is tied to
+  its own drain. A vdac step carries the gates' common mode with it, and
+  the pair's fixed tail leaves only the 70 kOhm loads to bring it back
+  against the coupling and load capacitors: on the schematic at
+  ff_hot_high_rc the gates still sat 40 mV above their settled level 60 ns
+  after the step. The plates draw that charge from the ladder all the
+  while. The ladder alone
+  with 250 fF on vdac was 0.0016 LSB from final 60 ns after such a step;
+  with the comparator in auto-zero, 0.79 LSB on the schematic and 1.41 LSB
+  extracted (corner crossings, section 6). The strobe had also moved from
+  31.8 to 19.2 ns after cmp_clk there with the halved preamplifier loads.
+- Fix: the strobe delay's capacitor from 9.4 to 10 um a side, which moves
+  the strobe about 1.5 ns later at every corner; with the faster input pair
+  of section 43 the decision at ss_hot keeps its margin. On the extracted
+  netlist of the former core with those lines changed, the ladder's error
+  at ff_hot_high_rc read 0.2093 LSB with the strobe at 20.7 ns (0.1754 and
+  0.1188 LSB with the capacitor at 10.4 and 11.4 um alone). Drawn
+  (commit 4da6830), the crossing gave 0.219 LSB with the strobe at
+  20.7 ns, and the sign-off corners at most 0.074 LSB. This was the first
+  attempt at this row's crossing.
