@@ -309,6 +309,19 @@ step check, took 76.5 minutes: 66.9 minutes for its rows and 9.6 for its
 three planted faults; `signoff run signoff/sar_core.toml -j 1` beside it
 took 25.5 minutes, 18 of them in DRC.
 
+The CI run of commit 52824f4, `bash .ci/run` from a fresh clone in a
+temporary folder beside a copy of shared/, with an empty HOME and nothing
+else running, took 45 minutes 59 seconds, passed its 109 tests and gave
+SIGNOFF PASS for both configurations, with every figure of section 2 equal
+to the sign-off run's (the two values.csv files compare equal). Of
+signoff/tabard_therm.toml's time its rows took 41.3 minutes and its three
+planted faults 4.3 minutes; signoff/sar_core.toml took about 14 minutes beside
+it. That is over the 30 minutes aimed at. The CI run of commit bbb48d7 took
+27 minutes 39 seconds; since then cmp_offset also runs at ss_cold and
+ff_hot for cmp_offset_nominal and cmp_noise adds the front end's .noise,
+but the time of each bench in the CI run was not measured, so the share of
+each is not known.
+
 Outside CI, on commit 4da6830, the corner crossings took 101 minutes
 (`SIGNOFF=signoff python3 -m tabard.crossings corners --jobs 2`), the
 mismatch sweep 51 minutes (`... mismatch --jobs 3`) and the step check
