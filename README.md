@@ -262,7 +262,8 @@ These runs were of the core before the comparator was drawn again; at
 ss_cold, conversion12 missed the stretch row function_12mhz at both caps.
 
 On the drawn comparator of commit 4da6830, with its low Vt StrongARM input
-pair and later strobe, the comparison was run again at ss_cold and ff_hot,
+pair and later strobe, the comparison was run again on the extracted core
+at ss_cold and ff_hot,
 the corners of the longest decision and of the fastest latch, as
 `SIGNOFF=signoff python3 -m tabard.stepcheck --corner ss_cold --corner
 ff_hot --jobs 6` (the make target's command without its layout step, since

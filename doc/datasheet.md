@@ -160,9 +160,11 @@ low, from the falling edge after e1 to the one after e10, and resets when
 clk rises, after the logic has stored its decision. Its strobe waits a high_po and MIM delay
 (14.7 to 26.6 ns over the corners) for the auto-zeroed preamplifier and the
 ladder to settle, and the decision is held at cmp at most 30.2 ns after
-cmp_clk rises (cmp_decision_ns, conversion12 bench at ss_cold), inside the
-41.7 ns half period of a 12 MHz clock. At the corner crossings the decision
-took at most 31.41 ns (ss_hot), outside CI.
+cmp_clk rises (cmp_decision_ns, conversion12 bench at ss_cold, extracted
+core, schematic front end, sign-off run of section 4), inside the 41.7 ns
+half period of a 12 MHz clock. At the corner crossings the decision took at
+most 31.41 ns (ss_hot; conversion12 on the extracted core, outside CI,
+Tabard-therm corner crossings, section 2).
 
 ```
 edge        e0      e1      e2      e3    ...     e10     e11     e12
