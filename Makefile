@@ -11,8 +11,9 @@ JOBS     ?= 8
 CROSSING_JOBS ?= 2
 SWEEP_JOBS    ?= 2
 STEP_JOBS     ?= 6
+RIPPLE_JOBS   ?= 3
 
-.PHONY: all logic convert code-map crossings sweep-mismatch step-check model-sweep plots flow layout pytest signoff signoff-core signoff-channel test clean
+.PHONY: all logic convert code-map crossings ripple sweep-mismatch step-check model-sweep plots flow layout pytest signoff signoff-core signoff-channel test clean
 
 all: logic
 
@@ -47,6 +48,11 @@ code-map: logic
 # crossing corners, build/crossings/crossings.md
 crossings: logic layout
 	SIGNOFF=$(SIGNOFF) $(PYTHON) -m tabard.crossings corners --jobs $(CROSSING_JOBS)
+
+# whole conversions with supply ripple at tt and ff_hot, build/ripple/ripple.md;
+# RIPPLE_JOBS conversions at once at each of the two corners
+ripple: logic layout
+	SIGNOFF=$(SIGNOFF) $(PYTHON) -m tabard.ripple --jobs $(RIPPLE_JOBS)
 
 # sweep at tt, mismatch seeds 1 to 4
 sweep-mismatch: logic layout

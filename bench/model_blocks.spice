@@ -116,7 +116,7 @@ foreach step 0 1
   alter @Vprobe_n[dc] = $&probe_value
   dc temp -40 125 $model_front_step
   set front_file = "front_$step"
-  wrdata $front_file v(vdda) v(vss) v(vtop) v(bp) v(bn) v(sum_p) v(sum_n) v(ain)
+  wrdata $front_file v(vdda) v(vss) v(vtop) v(bp) v(bn) v(sum_p) v(sum_n) v(ain) v(xgain.mid)
 +        i(Vprobe_top) i(Vprobe_p) i(Vprobe_n) i(Vprobe_fb)
 
   * codes that the front end asks for, read between its points

@@ -13,19 +13,22 @@ from pathlib import Path
 
 HIGH_W        = 2.85     # um, Magic's drawn width: heads near 30% of a segment
 HIGH_L        = 2.1      # um, body length of one segment
-HIGH_SEGMENTS = 52       # about 20 kOhm an arm at 27 C
+HIGH_SEGMENTS = 26       # about 10 kOhm an arm at 27 C
 GENERIC_W     = 5.0      # um, keeps the poly-width corner term small
 GENERIC_L     = 124.8    # um, one of GENERIC_SEGMENTS; sets balance near 68 C
-GENERIC_SEGMENTS = 16
-UNIT_W        = 0.69     # um, gain network unit of 10 kOhm
-UNIT_L        = 20.09    # um
-R1_UNITS      = 5        # 50 k input resistors
-R2_UNITS      = 72       # 720 k feedback, gain 720 k / (50 k + 10 k bridge) = 12
-HALF_UNITS    = 144      # 1.44 M each side of the mid-scale divider
+GENERIC_SEGMENTS = 8
+UNIT_W        = 0.69     # um, gain network unit of 5 kOhm
+UNIT_L        = 9.61     # um, half the former 10 kOhm unit with its head
+R1_UNITS      = 3        # 15 k input resistors
+R2_UNITS      = 48       # 240 k feedback, gain 240 k / (15 k + 5 k bridge) = 12
+TAP_UNITS     = 16       # 80 k each half of the mid-scale tap, 11 uA
+TWIN_UNITS    = R2_UNITS - TAP_UNITS // 2   # with the tap's 40 k, a twin of R2
 MIM_W         = 30.0     # um, 1.5 pF of MIM on the output
 MIM_L         = 25.0
+LEAD_W        = 7.0      # um, about 0.1 pF across R2 and across its twin
+LEAD_L        = 7.0
 SWITCH_W      = 6.0      # um a finger
-SWITCH_NF     = 32
+SWITCH_NF     = 64
 DIFFUSION     = 0.29     # um, diffusion beside a finger
 
 
@@ -70,7 +73,7 @@ def bridge(path):
         f"XMI2 en_b en vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 "
         f"{junction(2, 1)}",
         f"XMS vtop en_b vdda vdda sky130_fd_pr__pfet_01v8 w={switch_w:g} l=0.15 "
-        f"nf={SWITCH_NF} {junction(SWITCH_W, SWITCH_NF)}   $ under 2 mV drop at 90 uA, ss_cold",
+        f"nf={SWITCH_NF} {junction(SWITCH_W, SWITCH_NF)}   $ under 2 mV drop at 180 uA, ss_cold",
         "",
         "* positive half: high_po over generic_po, rises with temperature",
         *chain("RPH", "vtop", "bp", HIGH_SEGMENTS, HIGH_SEGMENT),
@@ -105,9 +108,18 @@ def gain_network(path):
         "* feedback",
         *chain("R2", "sum_n", "fb", R2_UNITS, UNIT_SEGMENT),
         "",
-        "* mid-scale divider, Thevenin equal to R2",
-        *chain("RDT", "vtop", "sum_p", HALF_UNITS, UNIT_SEGMENT),
-        *chain("RDB", "sum_p", "vss", HALF_UNITS, UNIT_SEGMENT),
+        "* mid-scale tap and the twin of R2",
+        *chain("RTT", "vtop", "mid", TAP_UNITS, UNIT_SEGMENT),
+        *chain("RTB", "mid", "vss", TAP_UNITS, UNIT_SEGMENT),
+        *chain("R2T", "mid", "sum_p", TWIN_UNITS, UNIT_SEGMENT),
+        "",
+        "* lead capacitors, bottom plate on the driven end",
+        "* Across R2 it holds the feedback factor flat past the crossover against the op-amp's",
+        "* input capacitance and the string's own, and rolls the noise gain off above about",
+        "* 7 MHz; across the twin it keeps both sides in ratio. The gain term lags with it, so",
+        "* larger ones raise the ripple error at 100 kHz and 125 C.",
+        f"XCF  fb  sum_n sky130_fd_pr__cap_mim_m3_1 w={LEAD_W:g} l={LEAD_L:g}",
+        f"XCFT mid sum_p sky130_fd_pr__cap_mim_m3_1 w={LEAD_W:g} l={LEAD_L:g}",
         "",
         "* output load",
         f"XCL fb vss sky130_fd_pr__cap_mim_m3_1 w={MIM_W:g} l={MIM_L:g}   "
@@ -117,6 +129,7 @@ def gain_network(path):
         "cwire_sum_n sum_n vss 20f   $ estimated wire load",
         "cwire_sum_p sum_p vss 20f   $ estimated wire load",
         "cwire_fb    fb    vss 50f   $ estimated wire load",
+        "cwire_mid   mid   vss 10f   $ estimated wire load",
         "",
         ".ends gain_network",
         "",

@@ -14,34 +14,35 @@
 // values fitted to its own block runs at each corner.
 module tabard_therm_analog #(
     // bridge arms: bp half high_po over generic_po, bn half the mirror
-    parameter real R_HIGH_P27    = 19.886e3,
+    parameter real R_HIGH_P27    = 9.9429e3,
     parameter real TC1_HIGH_P    = 0.3547e-3,
     parameter real TC2_HIGH_P    = 0.854e-6,
-    parameter real R_GENERIC_P27 = 19.467e3,
+    parameter real R_GENERIC_P27 = 9.7336e3,
     parameter real TC1_GENERIC_P = 0.8916e-3,
     parameter real TC2_GENERIC_P = 0.844e-6,
-    parameter real R_GENERIC_N27 = 19.467e3,
+    parameter real R_GENERIC_N27 = 9.7336e3,
     parameter real TC1_GENERIC_N = 0.8916e-3,
     parameter real TC2_GENERIC_N = 0.844e-6,
-    parameter real R_HIGH_N27    = 19.886e3,
+    parameter real R_HIGH_N27    = 9.9429e3,
     parameter real TC1_HIGH_N    = 0.3547e-3,
     parameter real TC2_HIGH_N    = 0.854e-6,
 
     // supply switch, vtop = (TOP_RATIO + TOP_RATIO_TC dT) vdd
-    parameter real TOP_RATIO     = 0.99913,
+    parameter real TOP_RATIO     = 0.99909,
     parameter real TOP_RATIO_TC  = 0.0,
 
-    // gain network: input resistors, feedback, mid-scale divider
-    parameter real R1_P27        = 49.938e3,
-    parameter real R1_N27        = 49.938e3,
-    parameter real R2_27         = 659.18e3,
-    parameter real R_DIV_TOP27   = 1.3184e6,
-    parameter real R_DIV_BOTTOM27 = 1.3184e6,
-    parameter real TC1_GAIN      = 0.4867e-3,
-    parameter real TC2_GAIN      = 1.172e-6,
+    // gain network: input resistors, feedback, mid-scale tap and the twin of R2
+    parameter real R1_P27        = 15.155e3,
+    parameter real R1_N27        = 15.155e3,
+    parameter real R2_27         = 242.49e3,
+    parameter real R_TAP_TOP27   = 80.828e3,
+    parameter real R_TAP_BOTTOM27 = 80.828e3,
+    parameter real R_TWIN27      = 202.07e3,
+    parameter real TC1_GAIN      = 0.4663e-3,
+    parameter real TC2_GAIN      = 1.123e-6,
 
     // op-amp input offset, sum_p - sum_n, Vos(T) = VOS0 + VOS1 dT + VOS2 dT^2
-    parameter real OPAMP_VOS0    = -0.096e-3,
+    parameter real OPAMP_VOS0    = -0.061e-3,
     parameter real OPAMP_VOS1    = 0.0,
     parameter real OPAMP_VOS2    = 0.0,
 
@@ -115,12 +116,13 @@ module tabard_therm_analog #(
 
     // Difference amplifier with an ideal op-amp behind its offset. Each half
     // bridge is its Thevenin source; the + input sees it through R1_P and the
-    // mid-scale divider, the - input through R1_N and R2 from ain.
+    // tap's Thevenin source through the twin of R2, the - input through R1_N
+    // and R2 from ain.
     function automatic real amplifier_output(input real temperature, input real supply);
         real vtop, r_high_p, r_generic_p, r_generic_n, r_high_n;
         real vp, vn, r_source_p, r_source_n;
-        real r1_p, r1_n, r2, r_top, r_bottom;
-        real g_in_p, g_in_n, sum_p, sum_n;
+        real r1_p, r1_n, r2, r_tap_top, r_tap_bottom, r_twin;
+        real v_mid, r_mid, g_in_p, g_in_n, sum_p, sum_n;
 
         vtop        = (TOP_RATIO + TOP_RATIO_TC * (temperature - T_REF)) * supply;
         r_high_p    = resistance(R_HIGH_P27, TC1_HIGH_P, TC2_HIGH_P, temperature);
@@ -138,13 +140,18 @@ module tabard_therm_analog #(
         r1_p     = resistance(R1_P27, TC1_GAIN, TC2_GAIN, temperature);
         r1_n     = resistance(R1_N27, TC1_GAIN, TC2_GAIN, temperature);
         r2       = resistance(R2_27, TC1_GAIN, TC2_GAIN, temperature);
-        r_top    = resistance(R_DIV_TOP27, TC1_GAIN, TC2_GAIN, temperature);
-        r_bottom = resistance(R_DIV_BOTTOM27, TC1_GAIN, TC2_GAIN, temperature);
+        r_tap_top    = resistance(R_TAP_TOP27, TC1_GAIN, TC2_GAIN, temperature);
+        r_tap_bottom = resistance(R_TAP_BOTTOM27, TC1_GAIN, TC2_GAIN, temperature);
+        r_twin       = resistance(R_TWIN27, TC1_GAIN, TC2_GAIN, temperature);
         g_in_p   = 1.0 / (r_source_p + r1_p);
         g_in_n   = 1.0 / (r_source_n + r1_n);
 
+        // mid-scale tap as its Thevenin source
+        v_mid = vtop * r_tap_bottom / (r_tap_top + r_tap_bottom);
+        r_mid = r_twin + parallel(r_tap_top, r_tap_bottom);
+
         // node equations
-        sum_p = (vp * g_in_p + vtop / r_top) / (g_in_p + 1.0 / r_top + 1.0 / r_bottom);
+        sum_p = (vp * g_in_p + v_mid / r_mid) / (g_in_p + 1.0 / r_mid);
         sum_n = sum_p - opamp_offset(temperature);
         return sum_n + r2 * (sum_n - vn) * g_in_n;
     endfunction

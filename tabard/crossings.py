@@ -47,7 +47,7 @@ CROSSINGS = (
     Corner("ff_cold",        "ff",    1.9,  -40,  "low",  "low"),
 )
 
-BENCHES = ("stability", "startup", "front_end", "cmp_offset", "dac_settling", "dnl",
+BENCHES = ("stability", "startup", "supply_ripple", "front_end", "cmp_offset", "dac_settling", "dnl",
            "cmp_offset_drift", "cmp_noise", "conversion12")
 
 CROSSINGS_FOLDER = Path("build/crossings")

@@ -35,7 +35,8 @@ FRONT_STEP = 55
 FRONT_TEMPERATURES = tuple(float(t) for t in range(-40, 126, FRONT_STEP))
 STEP_TEMPERATURES = tuple(float(t) for t in range(-40, 126, 5))
 FRONT_COLUMNS = ("v(vdda)", "v(vss)", "v(vtop)", "v(bp)", "v(bn)", "v(sum_p)", "v(sum_n)",
-                 "v(ain)", "i(vprobe_top)", "i(vprobe_p)", "i(vprobe_n)", "i(vprobe_fb)")
+                 "v(ain)", "v(xgain.mid)", "i(vprobe_top)", "i(vprobe_p)", "i(vprobe_n)",
+                 "i(vprobe_fb)")
 LADDER_CODES = (0, 1, 2, 4, 8, 16, 32, 64, 128, 256, 512)
 PROBE_STEP = 10e-3
 
@@ -202,6 +203,7 @@ def fit_parameters(runs):
     # gain network, from the probe currents at zero step
     sum_p, sum_n, ain = node(front, "sum_p"), node(front, "sum_n"), node(front, "ain")
     vtop, bp, bn = node(front, "vtop"), node(front, "bp"), node(front, "bn")
+    mid = node(front, "xgain.mid")
     current_top = front["i(vprobe_top)"]
     current_p = front["i(vprobe_p)"]
     current_n = front["i(vprobe_n)"]
@@ -210,8 +212,9 @@ def fit_parameters(runs):
         "R1_P27": (bp - sum_p) / current_p,
         "R1_N27": (bn - sum_n) / current_n,
         "R2_27": (ain - sum_n) / current_fb,
-        "R_DIV_TOP27": (vtop - sum_p) / current_top,
-        "R_DIV_BOTTOM27": sum_p / (current_p + current_top),
+        "R_TAP_TOP27": (vtop - mid) / current_top,
+        "R_TAP_BOTTOM27": mid / (current_top + current_p),
+        "R_TWIN27": (sum_p - mid) / current_p,
     }
 
     # half bridges: node = ratio vtop - source resistance current, at two probe steps

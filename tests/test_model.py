@@ -17,8 +17,8 @@ KNOWN = {
     "R_GENERIC_P27": 19.6e3, "TC1_GENERIC_P": 0.89e-3, "TC2_GENERIC_P": 0.8e-6,
     "R_GENERIC_N27": 19.4e3, "TC1_GENERIC_N": 0.88e-3, "TC2_GENERIC_N": 0.85e-6,
     "R_HIGH_N27": 20.1e3, "TC1_HIGH_N": 0.35e-3, "TC2_HIGH_N": 0.95e-6,
-    "R1_P27": 50.5e3, "R1_N27": 49.2e3, "R2_27": 661e3,
-    "R_DIV_TOP27": 1.31e6, "R_DIV_BOTTOM27": 1.33e6,
+    "R1_P27": 15.2e3, "R1_N27": 14.8e3, "R2_27": 241e3,
+    "R_TAP_TOP27": 79.1e3, "R_TAP_BOTTOM27": 80.6e3, "R_TWIN27": 199.2e3,
     "TC1_GAIN": 0.49e-3, "TC2_GAIN": 1.2e-6,
 }
 VDD = 1.8
@@ -42,29 +42,32 @@ def solve_front(temperature, probe):
     rgn = law(k["R_GENERIC_N27"], k["TC1_GENERIC_N"], k["TC2_GENERIC_N"], temperature)
     rhn = law(k["R_HIGH_N27"], k["TC1_HIGH_N"], k["TC2_HIGH_N"], temperature)
     gain = {name: law(k[name], k["TC1_GAIN"], k["TC2_GAIN"], temperature)
-            for name in ("R1_P27", "R1_N27", "R2_27", "R_DIV_TOP27", "R_DIV_BOTTOM27")}
+            for name in ("R1_P27", "R1_N27", "R2_27", "R_TAP_TOP27", "R_TAP_BOTTOM27",
+                         "R_TWIN27")}
     r1p, r1n, r2 = gain["R1_P27"], gain["R1_N27"], gain["R2_27"]
-    rda, rdb = gain["R_DIV_TOP27"], gain["R_DIV_BOTTOM27"]
+    rtt, rtb, rtw = gain["R_TAP_TOP27"], gain["R_TAP_BOTTOM27"], gain["R_TWIN27"]
     vtop = TOP * VDD
 
-    # unknowns bp, bn, sum_p, sum_n, ain
-    a = numpy.zeros((5, 5))
-    b = numpy.zeros(5)
-    a[0] = [-1 / rhp - 1 / rgp - 1 / r1p, 0, 1 / r1p, 0, 0]
+    # unknowns bp, bn, sum_p, sum_n, ain, mid
+    a = numpy.zeros((6, 6))
+    b = numpy.zeros(6)
+    a[0] = [-1 / rhp - 1 / rgp - 1 / r1p, 0, 1 / r1p, 0, 0, 0]
     b[0] = -vtop / rhp - probe / r1p
-    a[1] = [0, -1 / rgn - 1 / rhn - 1 / r1n, 0, 1 / r1n, 0]
+    a[1] = [0, -1 / rgn - 1 / rhn - 1 / r1n, 0, 1 / r1n, 0, 0]
     b[1] = -vtop / rgn - probe / r1n
-    a[2] = [1 / r1p, 0, -1 / r1p - 1 / rda - 1 / rdb, 0, 0]
-    b[2] = probe / r1p - vtop / rda
-    a[3] = [0, 1 / r1n, 0, -1 / r1n - 1 / r2, 1 / r2]
+    a[2] = [1 / r1p, 0, -1 / r1p - 1 / rtw, 0, 0, 1 / rtw]
+    b[2] = probe / r1p
+    a[3] = [0, 1 / r1n, 0, -1 / r1n - 1 / r2, 1 / r2, 0]
     b[3] = probe / r1n
-    a[4] = [0, 0, 1, -1, 0]
+    a[4] = [0, 0, 1, -1, 0, 0]
     b[4] = offset(temperature)
-    bp, bn, sum_p, sum_n, ain = numpy.linalg.solve(a, b)
+    a[5] = [0, 0, 1 / rtw, 0, 0, -1 / rtt - 1 / rtb - 1 / rtw]
+    b[5] = -vtop / rtt
+    bp, bn, sum_p, sum_n, ain, mid = numpy.linalg.solve(a, b)
     return {
         "v(vdda)": VDD, "v(vss)": 0.0, "v(vtop)": vtop, "v(bp)": bp, "v(bn)": bn,
-        "v(sum_p)": sum_p, "v(sum_n)": sum_n, "v(ain)": ain,
-        "i(vprobe_top)": (vtop - sum_p) / rda,
+        "v(sum_p)": sum_p, "v(sum_n)": sum_n, "v(ain)": ain, "v(xgain.mid)": mid,
+        "i(vprobe_top)": (vtop - mid) / rtt,
         "i(vprobe_p)": (bp - probe - sum_p) / r1p,
         "i(vprobe_n)": (bn - probe - sum_n) / r1n,
         "i(vprobe_fb)": (ain - sum_n) / r2,
