@@ -11,7 +11,7 @@ JOBS     ?= 8
 CROSSING_JOBS ?= 2
 SWEEP_JOBS    ?= 2
 STEP_JOBS     ?= 6
-RIPPLE_JOBS   ?= 3
+RIPPLE_JOBS   ?= 2
 
 .PHONY: all logic convert code-map crossings ripple sweep-mismatch step-check model-sweep plots flow layout pytest signoff signoff-core signoff-channel test clean
 

@@ -176,6 +176,18 @@ def limit(name, side):
     return float(found[0])
 
 
+def corner_supply(corner):
+    """A corner's vdd from the specification's limits file."""
+    try:
+        corners = tomllib.loads(read_text(LIMITS)).get("corner", [])
+    except tomllib.TOMLDecodeError as error:
+        raise PlotError(f"cannot read {shown(LIMITS)}: {error}") from error
+    found = [entry["vdd"] for entry in corners if entry.get("name") == corner and "vdd" in entry]
+    if len(found) != 1:
+        raise PlotError(f"{shown(LIMITS)} gives no single vdd for the corner {corner}")
+    return float(found[0])
+
+
 # ---------------------------------------------------------------------------
 # Codes
 # ---------------------------------------------------------------------------
@@ -429,6 +441,36 @@ def loop_gain(root):
     save(figure, "loop_gain.png")
 
 
+def supply_ripple(root, code_map):
+    folders, curves = [], {}
+    for corner in CORNERS:
+        folder = run_folder(root, "supply_ripple", corner)
+        frequency, (error, _, _) = columns(folder / "ripple_hot.txt", 3)
+        printed = figures(folder / "run.log", ("ripple_r_hot",))
+        vdd = corner_supply(corner)
+        lsb_per_mv = error * 1024 / (vdd * 1e3)
+        code = 1024 * printed["ripple_r_hot"]
+        degrees_per_lsb = code_map.a1 + 2 * code_map.a2 * code
+        curves[corner] = (frequency, lsb_per_mv, lsb_per_mv * degrees_per_lsb)
+        folders.append(folder)
+
+    figure, (code_axes, degree_axes) = pyplot.subplots(2, 1, sharex=True, figsize=TALL_SIZE)
+    for corner in CORNERS:
+        frequency, lsb_per_mv, degrees_per_mv = curves[corner]
+        code_axes.loglog(frequency, lsb_per_mv, color=COLOURS[corner], linewidth=1.2, label=corner)
+        degree_axes.loglog(frequency, degrees_per_mv, color=COLOURS[corner], linewidth=1.2)
+    code_axes.set_ylabel("Code error (LSB per mV)")
+    degree_axes.set_ylabel("Temperature error (C per mV)")
+    degree_axes.set_xlabel("Ripple frequency on vdda (Hz)")
+    for axes in (code_axes, degree_axes):
+        axes.grid(True, which="both", linewidth=0.3, alpha=0.5)
+    code_axes.legend(fontsize=7, loc="upper left")
+    code_axes.set_title("Error at ain against the ladder per mV of supply ripple, 125 C", fontsize=10)
+    caption(figure, [f"supply_ripple bench at 125 C ({common_source(folders)}), {folder_list(folders)};",
+                     "C per mV through the code map's slope at each corner's code at 125 C"])
+    save(figure, "supply_ripple.png")
+
+
 def startup(root):
     folders, curves = [], {}
     for corner in CORNERS:
@@ -563,6 +605,10 @@ def main():
     attempt("dnl", dnl_bars, arguments.runs)
     attempt("loop gain", loop_gain, arguments.runs)
     attempt("startup", startup, arguments.runs)
+    try:
+        attempt("supply ripple", supply_ripple, arguments.runs, codemap.load())
+    except codemap.MapError as error:
+        failures.append(f"supply ripple: {error}")
 
     if LAYOUT_GDS.exists():
         attempt("layout", layout)

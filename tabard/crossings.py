@@ -71,6 +71,7 @@ MISMATCH_UNITS   = {"code_cold": "LSB", "code_room": "LSB", "code_hot": "LSB",
 
 ROW = re.compile(r"^row (\S+), (met|missed|not measured|measured)\b(.*)$")
 FIGURE = re.compile(r"([A-Za-z_]\w*)=(\S+)")
+MORE = re.compile(r"([A-Za-z_]\w*=\S+) and (\d+) more")
 
 
 # ---------------------------------------------------------------------------
@@ -194,6 +195,11 @@ def read_output(run, text):
             continue
         if line.startswith(prefix):
             pieces = line[len(prefix):].split(", ")
+            # signoff ends a long summary with "and N more"; those stay in the run's log
+            more = MORE.fullmatch(pieces[-1])
+            if more:
+                pieces[-1] = more.group(1)
+                run.notes.append(f"{more.group(2)} more figures in the run's log")
             if all(FIGURE.fullmatch(piece) for piece in pieces):
                 run.figures += [FIGURE.fullmatch(piece).groups() for piece in pieces]
                 continue

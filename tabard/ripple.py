@@ -266,7 +266,7 @@ def main():
     parser.add_argument("--bench", action="store_true", help="the conversions at one corner, under signoff")
     parser.add_argument("--jobs", type=int, default=None)
     arguments = parser.parse_args()
-    jobs = arguments.jobs or int(os.environ.get("TABARD_RIPPLE_JOBS", "4"))
+    jobs = arguments.jobs or int(os.environ.get("TABARD_RIPPLE_JOBS", "2"))
     try:
         if arguments.bench:
             bench(jobs)
