@@ -327,3 +327,70 @@ fix and the test or run that covers it now.
      - cmp_noise bench (gm_ratio, gate_error_mv, hold_corner_hz, and a stop
        when the operating point is not the auto-zero's), at the corners and
        the crossings
+
+5 Findings on supply ripple
+===========================
+
+The signed-off design was run with ripple on its supply, outside CI, and
+reviewed against the power stage's band. The table below gives the five
+findings, the fix of each and the test or run that covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 34 9 35 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Front end behind its supply
+     - 20 mV at 1 to 2 MHz gave up to 12.6 mV of ain - r vdda at tt and
+       20.7 mV at ff_hot, while the ladder follows vdda at once; whole
+       conversions moved by up to 6 LSB at tt and 7 LSB at ff_hot
+     - serious
+     - R1 and R2 at a third of their impedance and the bridge at half,
+       the network balanced by a twin of R2 from
+       a stiff mid-scale tap, lead capacitors across R2 and its twin, and
+       the loop widened (Tabard-therm design failures, sections 45 to 48)
+     - own rows ripple_100k, ripple_1m and ripple_peak (supply_ripple
+       bench, at most 0.05 V/V, 0.45 V/V and 1.25 at every corner);
+       `make ripple`, whole conversions with 20 mV on both supplies
+   * - Network's own capacitance
+     - at tt and 100 kHz the loop alone accounts for 0.050 of 0.089 V/V;
+       the divider's strings lag the mid-scale term, and the noise gain of
+       13 multiplies the lag
+     - serious
+     - the + side is the same strings as the - side: R1 from the bridge
+       and a twin of R2 from a tap of two 80 kOhm strings; the string
+       capacitance then acts alike on both
+     - the supply_ripple bench prints the network's part at 100 kHz
+       (ripple_net_100k_vv) beside the loop's (ripple_loop_100k_vv), by
+       the method stated in the deck
+   * - Aims out of the loop's reach
+     - at ff_hot 0.03 V/V at 100 kHz asks for a 2.4 MHz crossover, where
+       the code noise at today's impedance passes 0.8 LSB
+     - serious
+     - impedance cut first: bridge arms from 20 to 10 kOhm, R1 from 50 to
+       15 kOhm and R2 from 720 to 240 kOhm; the op-amp's tail from 20 to
+       50 uA and its load mirror doubled; then the Miller capacitor
+       halved; aims of 0.05 V/V at 100 kHz and 0.45 V/V at 1 MHz
+     - rows code_noise, phase_margin and supply_current at every corner of
+       the sign-off; code_noise at the crossings
+   * - Aims at the mildest corners
+     - the crossing ss_hot (r near 0.81, crossover near 0.6 MHz) was worse
+       than every lock corner at its own temperature
+     - serious
+     - the supply bench runs -40, 27 and 125 C at each corner and keeps
+       the worst; the datasheet's supply figures are at 125 C
+     - the supply_ripple bench's three temperatures; supply_ripple at the
+       five crossings in `make crossings`
+   * - Ripple locked to the conversions
+     - a 1 or 2 MHz regulator on the conversions' clock gives each bit its
+       error at a fixed phase, a code-dependent error that neither the
+       one-point correction nor averaging removes
+     - serious
+     - stated in the datasheet's supply section; conversions spaced by a
+       varying gap are left for the modes of the control logic
+     - `make ripple`, four phases at each frequency, at tt and 27 C and at
+       ff_hot and 125 C; datasheet section 8

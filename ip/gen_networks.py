@@ -13,16 +13,16 @@ from pathlib import Path
 
 HIGH_W        = 2.85     # um, Magic's drawn width: heads near 30% of a segment
 HIGH_L        = 2.1      # um, body length of one segment
-HIGH_SEGMENTS = 26       # about 10 kOhm an arm at 27 C
+HIGH_SEGMENTS = 26       # about 10 kOhm an arm at 27 C: half the noise density, 180 uA
 GENERIC_W     = 5.0      # um, keeps the poly-width corner term small
 GENERIC_L     = 124.8    # um, one of GENERIC_SEGMENTS; sets balance near 68 C
 GENERIC_SEGMENTS = 8
 UNIT_W        = 0.69     # um, gain network unit of 5 kOhm
 UNIT_L        = 9.61     # um, half the former 10 kOhm unit with its head
-R1_UNITS      = 3        # 15 k input resistors
+R1_UNITS      = 3        # 15 k input resistors: with the bridge, 20 k, a third of the former 60 k
 R2_UNITS      = 48       # 240 k feedback, gain 240 k / (15 k + 5 k bridge) = 12
-TAP_UNITS     = 16       # 80 k each half of the mid-scale tap, 11 uA
-TWIN_UNITS    = R2_UNITS - TAP_UNITS // 2   # with the tap's 40 k, a twin of R2
+TAP_UNITS     = 16       # 80 k each half of the mid-scale tap, 11 uA, stiff beside the twin
+TWIN_UNITS    = R2_UNITS - TAP_UNITS // 2   # with the tap's 40 k, R2 again: both inputs see the same strings
 MIM_W         = 30.0     # um, 1.5 pF of MIM on the output
 MIM_L         = 25.0
 LEAD_W        = 7.0      # um, about 0.1 pF across R2 and across its twin

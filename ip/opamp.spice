@@ -5,7 +5,7 @@
 
 * bias mirror
 XMB  ibias  ibias  vdda   vdda   sky130_fd_pr__pfet_01v8_lvt w=32  l=2   nf=8  ad=4.64  as=5.8   pd=34.32 ps=42.9    $ lvt keeps the diode drop near 0.8 V at ss_cold
-XMT  tail   ibias  vdda   vdda   sky130_fd_pr__pfet_01v8_lvt w=160 l=2   nf=40 ad=23.2  as=24.36 pd=171.6 ps=180.2   $ 50 uA tail, for a crossover near 2 MHz at ss and 125 C
+XMT  tail   ibias  vdda   vdda   sky130_fd_pr__pfet_01v8_lvt w=160 l=2   nf=40 ad=23.2  as=24.36 pd=171.6 ps=180.2   $ 50 uA tail, for a crossover above 2 MHz at every corner
 XMS  out    ibias  vdda   vdda   sky130_fd_pr__pfet_01v8_lvt w=128 l=2   nf=32 ad=18.56 as=19.72 pd=137.3 ps=145.9   $ 40 uA second stage
 
 * input pair
@@ -26,11 +26,11 @@ XM3  mirror mirror vss    vss    sky130_fd_pr__nfet_01v8     w=80  l=5   nf=8  a
 XM4  first  mirror vss    vss    sky130_fd_pr__nfet_01v8     w=80  l=5   nf=8  ad=11.6  as=14.5  pd=82.32 ps=102.9
 
 * second stage
-XM6  out    first  vss    vss    sky130_fd_pr__nfet_01v8     w=64  l=2   nf=16 ad=9.28  as=10.44 pd=68.64 ps=77.22   $ load's current density at four times the current, short L for the second pole
+XM6  out    first  vss    vss    sky130_fd_pr__nfet_01v8     w=64  l=2   nf=16 ad=9.28  as=10.44 pd=68.64 ps=77.22   $ short L for the second pole; 1.25 uA a square, below the load mirror's 1.56
 
 * compensation, MIM bottom plate on the output
 XRZ  first  zero   vss       sky130_fd_pr__res_high_po   w=1.41 l=40                                                $ about 9.7 kOhm, puts the zero in the left half plane
-XCC  zero   out              sky130_fd_pr__cap_mim_m3_1  w=36 l=18   $ about 1.3 pF, crossover of 2 to 4.6 MHz over the corners, code noise under 0.8 LSB at ff_hot
+XCC  zero   out              sky130_fd_pr__cap_mim_m3_1  w=36 l=18   $ about 1.3 pF, crossover of 2.3 to 4.6 MHz over the corners, code noise under 0.8 LSB at ff_hot
 
 * wire loads
 cwire_tail   tail   vss 10f   $ estimated wire load

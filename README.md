@@ -24,8 +24,8 @@ table.
 
 | Block | File | Content |
 |---|---|---|
-| bridge | ip/bridge.spice | PMOS switch and two half-bridges, 20 kOhm arms balanced near 68 C |
-| gain_network | ip/gain_network.spice | Gain of 12 in high_po, mid-scale divider, 1.5 pF MIM on the output |
+| bridge | ip/bridge.spice | PMOS switch and two half-bridges, 10 kOhm arms balanced near 68 C |
+| gain_network | ip/gain_network.spice | Gain of 12 in high_po, a stiff mid-scale tap through a twin of R2, lead capacitors across R2 and its twin, 1.5 pF MIM on the output |
 | opamp | ip/opamp.spice | Two-stage Miller op-amp, lvt PMOS input pair with cascodes |
 | bias | ip/bias.spice | Beta multiplier, K = 4, with start-up and enable clamps; gives ibias to the op-amp and nbias to the comparator |
 | sar_core | ip/sar_core.spice, ip/dac.spice, ip/comparator.spice | R-2R ladder on vdda with its switches; auto-zeroed preamplifier biased from nbias and coupled through 100 fF, StrongARM and NAND latch; drawn by layout/sar_core.tcl |
@@ -52,8 +52,8 @@ operating conditions, characteristics, timing, the transfer with its
 one-point correction, noise, supply current, area and open items.
 
 The table below gives the worst figure of every row over the corners tt,
-ss_cold and ff_hot, from `signoff run signoff/tabard_therm.toml` on commit
-4da6830 (section 6 gives the CI run that followed). The last column says what was
+ss_cold and ff_hot, from the CI run of commit e38b82a (`bash .ci/run`,
+section 6), whose `signoff run signoff/tabard_therm.toml` gave them. The last column says what was
 simulated. In every bench that holds sar_core it is the netlist extracted
 from its layout, with wiring capacitance only, and the bridge, amplifier
 and bias are their schematics, which is why signoff's own table says "met
@@ -68,74 +68,97 @@ out).
 | Row | Limit | Figure | Where | Bench | Source |
 |---|---|---|---|---|---|
 | conversion_time | at most 1.5 us | 1.4382 us | ss_cold | conversion | whole circuit, extracted core |
-| function_typical | at most 1.5 LSB | 0.11509 LSB | tt | conversion | whole circuit, extracted core |
-| function | at most 1.5 LSB | 0.42771 LSB | ff_hot | conversion | whole circuit, extracted core |
-| supply_current | at most 600 uA | 390.79 uA | tt | conversion | whole circuit, extracted core |
-| temperature_error | at most 3 C | 1.1205 C | ss_cold | sweep | whole circuit, extracted core |
-| slope | at least 2.5 LSB/C | 3.051 LSB/C | ss_cold | sweep | whole circuit, extracted core |
-| code_low | at least 16 LSB | 150 LSB | tt | sweep | whole circuit, extracted core |
+| function_typical | at most 1.5 LSB | 0.054445 LSB | tt | conversion | whole circuit, extracted core |
+| function | at most 1.5 LSB | 0.57349 LSB | ss_cold | conversion | whole circuit, extracted core |
+| supply_current | at most 600 uA | 522.94 uA | tt | conversion | whole circuit, extracted core |
+| temperature_error | at most 3 C | 1.1629 C | ss_cold | sweep | whole circuit, extracted core |
+| slope | at least 2.5 LSB/C | 3.0612 LSB/C | ss_cold | sweep | whole circuit, extracted core |
+| code_low | at least 16 LSB | 148 LSB | tt | sweep | whole circuit, extracted core |
 | code_high | at most 1007 LSB | 834 LSB | ss_cold | sweep | whole circuit, extracted core |
 | model_agreement | at most 2 LSB | 1 LSB | ss_cold | sweep | model against the whole circuit, extracted core |
 | dnl | at most 0.9 LSB | 0.4417 LSB | tt sample 14 (of 20) | dnl | extracted core |
-| phase_margin | at least 55 deg | 73.52 deg | ff_hot | stability | schematic, extracted core as load |
-| startup | at most 10 us | 0.3319 us | ss_cold | startup | schematic |
+| phase_margin | at least 55 deg | 99.164 deg | ff_hot | stability | schematic, extracted core as load |
+| startup | at most 10 us | 0.33328 us | ss_cold | startup | schematic |
 | logic_bench | at most 0 | 0 | tt | logic | RTL and model in Icarus |
 | logic_reset | at most 0 | 0 | tt | logic | RTL and model in Icarus |
 | setup_slack | at least 0 ns | 0.4706 ns | tt | flow | routed logic, OpenSTA |
 | hold_slack | at least 0 ns | 0.1192 ns | tt | flow | routed logic, OpenSTA |
 | route_violations | at most 0 | 0 | tt | flow | routed logic, OpenSTA |
-| temperature_error_raw (stretch) | none | 53.25 C | ss_cold | sweep | whole circuit, extracted core |
-| temperature_error_stretch (stretch) | at most 1.5 C | 1.1205 C | ss_cold | sweep | whole circuit, extracted core |
+| temperature_error_raw (stretch) | none | 53.194 C | ss_cold | sweep | whole circuit, extracted core |
+| temperature_error_stretch (stretch) | at most 1.5 C | 1.1629 C | ss_cold | sweep | whole circuit, extracted core |
 | conversion_time_12mhz (stretch) | at most 1 us | 0.95899 us | ss_cold | conversion12 | whole circuit, extracted core |
-| function_12mhz (stretch) | at most 1.5 LSB | 0.42678 LSB | ff_hot | conversion12 | whole circuit, extracted core |
+| function_12mhz (stretch) | at most 1.5 LSB | 0.57133 LSB | ss_cold | conversion12 | whole circuit, extracted core |
 | model_full_range (own row) | at least 2.5 LSB/C | 2.8 LSB/C | tt | model | model fitted to block runs (extracted core, schematic front end) |
-| model_temp_error_mismatch (own row) | at most 3 C | 0.67947 C | tt sample 18 (of 20) | model | model fitted to block runs (extracted core, schematic front end) |
+| model_temp_error_mismatch (own row) | at most 3 C | 1.1629 C | tt sample 1 (of 20) | model | model fitted to block runs (extracted core, schematic front end) |
 | dac_settling (own row) | at most 0.25 LSB | 0.0739 LSB | tt | dac_settling | extracted core |
 | cmp_offset_cm (own row) | at most 2 mV | 0.12 mV | tt sample 9 (of 10) | cmp_offset | extracted core |
-| cmp_gate_margin (own row) | at least 0 mV | 220.9 mV | ss_cold | conversion | whole circuit, extracted core |
-| slope_local (own row) | at least 2.75 LSB/C | 2.8243 LSB/C | ss_cold | sweep | whole circuit, extracted core |
+| cmp_gate_margin (own row) | at least 0 mV | 220.83 mV | ss_cold | conversion | whole circuit, extracted core |
+| slope_local (own row) | at least 2.75 LSB/C | 2.8494 LSB/C | ss_cold | sweep | whole circuit, extracted core |
 | cmp_offset_nominal (own row) | at most 0.3 mV | 0.02 mV | tt | cmp_offset | extracted core |
-| cmp_decision (own row) | at most 33 ns | 30.152 ns | ss_cold | conversion12 | whole circuit, extracted core |
-| cmp_offset_drift (own row) | at most 1 mV | 0.64 mV | tt sample 3 (of 10) | cmp_offset_drift | extracted core, front end schematic |
-| cmp_noise (own row) | at most 1 mV | 0.70961 mV | ff_hot | cmp_noise | extracted core and schematic front end (.noise estimate) |
-| standby_current (own row) | at most 1 uA | 0.48282 uA | tt | standby | whole circuit, extracted core |
-| opamp_offset_drift (own row) | at most 0.15 mV | 0.085642 mV | tt sample 4 (of 10) | front_end | schematic, extracted core as load |
-| code_noise (own row) | at most 0.8 LSB | 0.66958 LSB | ff_hot | cmp_noise | extracted core and schematic front end (.noise estimate) |
+| cmp_decision (own row) | at most 33 ns | 31.282 ns | ss_cold | conversion12 | whole circuit, extracted core |
+| cmp_offset_drift (own row) | at most 1 mV | 0.52 mV | tt sample 4 (of 10) | cmp_offset_drift | extracted core, front end schematic |
+| cmp_noise (own row) | at most 1 mV | 0.70971 mV | ff_hot | cmp_noise | extracted core and schematic front end (.noise estimate) |
+| standby_current (own row) | at most 1 uA | 0.52795 uA | tt | standby | whole circuit, extracted core |
+| opamp_offset_drift (own row) | at most 0.15 mV | 0.096816 mV | tt sample 6 (of 10) | front_end | schematic, extracted core as load |
+| code_noise (own row) | at most 0.8 LSB | 0.68534 LSB | ff_hot | cmp_noise | extracted core and schematic front end (.noise estimate) |
+| ripple_100k (own row) | at most 0.05 V/V | 0.040902 V/V | ss_cold | supply_ripple | schematic front end, extracted core as load |
+| ripple_1m (own row) | at most 0.45 V/V | 0.35793 V/V | ss_cold | supply_ripple | schematic front end, extracted core as load |
+| ripple_peak (own row) | at most 1.25 | 0.93856 | ss_cold | supply_ripple | schematic front end, extracted core as load |
+| wake_up (own row) | at most 1.5 us | 0.98572 us | ss_cold | startup | schematic, extracted core as load |
 
 The verdict of that run is SIGNOFF PASS for both configurations: every
 row is met, the stretch rows included, and signoff/sar_core.toml passes its
 DRC, LVS, extraction, row and planted fault. Conversion at 12 MHz holds at
-every corner (0.11, 0.31 and 0.43 LSB at tt, ss_cold and ff_hot), and the
-two rows that the corner crossings had missed are met there now
-(doc/crossings.md, section 2).
+every corner (0.06, 0.57 and 0.47 LSB at tt, ss_cold and ff_hot).
 
-In the same run the comparator's strobe came 19.0, 26.6 and 14.7 ns after
-cmp_clk rose at tt, ss_cold and ff_hot (dac_settling bench), with the
-preamplifier's gain at the strobe 8.8, 9.0 and 8.0 and the coupling 0.64,
-0.67 and 0.62 (cmp_noise bench), and its decision was held at cmp 22.1,
-30.2 and 18.7 ns after cmp_clk at 12 MHz (cmp_decision_ns of conversion12;
-22.1, 30.2 and 18.7 ns at 8 MHz). The code error of the sweep's nine
-conversions stayed within 0.29, 0.51 and 0.43 LSB at tt, ss_cold and ff_hot
-(sweep_code_error_lsb), the comparator's offset without mismatch read
-0.02 mV at all three corners, and the whole channel drew 326 uA at ss_cold
-and 896 uA at ff_hot while converting (conversion bench; the row holds at
-tt only).
+The front end now follows its supply through the power stage's band. The
+supply_ripple bench drives vdda with 1 V of AC at -40, 27 and 125 C and
+gives |ain - r vdda|, the error between the amplifier's output and the
+ladder, which follows vdda at once. Its worst over the three temperatures
+was 0.025, 0.041 and 0.020 V/V at 100 kHz and 0.23, 0.36 and 0.20 V/V at
+1 MHz at tt, ss_cold and ff_hot, against 0.12 and 0.88 V/V at tt on the
+former design, and the error never exceeded r times the ripple (peak over
+r at most 0.94). The network's own part at 100 kHz is at most 0.007 V/V;
+the rest is the loop's, whose crossover rose from 0.51 to 1.03 MHz to 2.3
+to 4.6 MHz (stability bench) at 99 to 104 deg of phase margin. The
+network is balanced: the mid-scale term reaches the + input through a twin
+of R2 from a stiff tap, so that both inputs see the same strings, and lead
+capacitors across R2 and its twin hold the feedback factor flat against
+the op-amp's input capacitance. The wake-up after en fell to 0.73, 0.99
+and 0.53 us. The datasheet's supply section gives the error against
+frequency, and doc/crossings.md, section 8, the whole conversions with
+ripple of `make ripple`.
 
-At ss_cold and 27 C the amplifier's output lies 0.008 LSB below the
-boundary between codes 534 and 535 (1024 ain over vdda reads 534.992). The
-former design converted it as 534, this one as 535, which moves the
-one-point correction there by one code: the error after the correction at
-ss_cold went from 0.78 to 1.12 C at 125 C, and the model, which converts
-534, now differs from the transistors by one code at that point. At the
-other eight points the model's codes equal the transistors'. The planted
-faults were all caught: the Miller capacitor at a tenth (phase_margin), the
-bridge's second half drawn like the first (model_full_range), the logic
-that keeps a trial bit (logic_bench) and, in signoff/sar_core.toml, the
-missing via of the MSB leg (LVS). Sections 2 to 7 of doc/crossings.md give
-the blocks' benches at the corner crossings, the sweep with mismatch, its
-comparison with the model's mismatch row, the comparisons behind the offset
-searches and the ladder levels at DC, the traces behind this design's
-comparator change, and the comparator's drift on fresh seeds.
+In the same run the comparator's strobe came 19.1, 26.8 and 14.9 ns after
+cmp_clk rose at tt, ss_cold and ff_hot (cmp_noise bench), and its decision
+was held at cmp 21.8, 31.3 and 17.9 ns after cmp_clk at 12 MHz
+(cmp_decision_ns of conversion12; 21.8, 31.1 and 17.8 ns at 8 MHz). The
+code error of the sweep's nine conversions stayed within 0.36, 0.57 and
+0.48 LSB at tt, ss_cold and ff_hot (sweep_code_error_lsb), the
+comparator's offset without mismatch read 0.02 mV at all three corners,
+and the whole channel drew 432 uA at ss_cold and 1,094 uA at ff_hot while
+converting (conversion bench; the row holds at tt only).
+
+The code map was fitted again to this front end (tabard/code_map.json, 380
+at 27 C for 381 before). With it the error after the one-point correction
+is at most 0.15, 1.16 and 0.55 C at tt, ss_cold and ff_hot (1.16 C at
+ss_cold and 125 C, 0.97 C there at -40 C), against 1.5 C for the stretch
+row. The model's codes equal the transistors' at eight of the nine points
+of the sweep; at ss_cold and -40 C the transistors convert 305 and the
+model 304 (model_agreement, 1 LSB). The model's error every 5 C reaches
+0.29, 1.16 and 0.65 C at the three corners (`make model-sweep`, outside
+CI), and its mismatch row 1.16 C (samples 1 and 20 of 20).
+
+The planted faults were all caught: the Miller capacitor at a tenth
+(phase_margin), the bridge's second half drawn like the first
+(model_full_range), the logic that keeps a trial bit (logic_bench) and, in
+signoff/sar_core.toml, the missing via of the MSB leg (LVS). Sections 2 to
+9 of doc/crossings.md give the blocks' benches at the corner crossings, the
+sweep with mismatch, its comparison with the model's mismatch row, the
+comparisons behind the offset searches and the ladder levels at DC, the
+traces behind the comparator's last change, the comparator's drift on
+fresh seeds, the whole conversions with supply ripple and the op-amp's
+drift on fresh seeds.
 
 The cmp_noise and code_noise figures are estimates from .noise, since
 ngspice's transient is noiseless. cmp_noise is the noise frozen on the
@@ -143,8 +166,8 @@ coupling capacitors when the auto-zero opens and the preamplifier's noise
 over its bandwidth, referred to the input. code_noise adds, in quadrature,
 the front end's noise at ain from a .noise of the closed loop of bridge,
 gain network and op-amp with its real load, from 10 Hz to 10 GHz, and
-divides by one LSB at the corner's supply: 0.54, 0.44 and 0.67 LSB rms at
-tt, ss_cold and ff_hot, with 0.79, 0.61 and 1.02 mV rms at ain.
+divides by one LSB at the corner's supply: 0.56, 0.46 and 0.69 LSB rms at
+tt, ss_cold and ff_hot, with 0.83, 0.66 and 1.06 mV rms at ain.
 
 ## 3 Drawn core
 
@@ -194,9 +217,9 @@ and the temperature that it reads:
     make convert
 
 `make convert` and `make code-map` simulate the schematics of every block,
-sar_core included. On commit 5236b61 `make convert` printed code 381 and
-27.02 C in 5.9 minutes, at a 0.5 ns step cap, on one thread beside the step
-check.
+sar_core included. On commit e38b82a `make convert` printed code 380 and
+26.94 C in 5.3 minutes, at a 0.5 ns step cap, on one thread beside
+`make ripple`.
 
 The tests and the sign-off that CI runs:
 
@@ -209,8 +232,9 @@ what these need first and prints the open items of signoff/pending.
 `make code-map` converts at typical every 15 C from -40 to 125 C and writes
 the code map tabard/code_map.json. Outside CI, `make crossings`,
 `make sweep-mismatch` and `make step-check` run the corner crossings, the
-whole-circuit sweep with mismatch and the step cap comparison of section 6;
-doc/crossings.md gives their results. `make model-sweep` runs the model
+whole-circuit sweep with mismatch and the step cap comparison of section 6,
+and `make ripple` converts with 20 mV of sine ripple on both supplies at tt
+and ff_hot (build/ripple/ripple.md); doc/crossings.md gives their results. `make model-sweep` runs the model
 bench at the three corners and writes build/model_sweep/model_sweep.md, the
 model's code and corrected error every 5 C, and `make plots` draws the
 datasheet's plots into doc/ from the last `signoff run` under
@@ -289,9 +313,11 @@ ss_cold and 125 C took 31.5 ns to its slowest decision at 8 MHz, where its
 half period is 62.5 ns.
 
 tt was last compared at commit abc1034, in the first table, and was not
-run again. The wake-up before the first clock stays 2 us, against 1.30 us,
-the longest wake_us of the startup bench over the three corners in the
-sign-off run of section 2, and 1.71 us, the longest at the corner crossings
+run again. The step check ran before the front end of commit 4d4b549,
+whose loop is three to four times wider; it was not run again on it. The
+wake-up before the first clock stays 2 us, against 0.99 us, the longest
+wake_us of the startup bench over the three corners in the run of
+section 2, and 0.95 us, the longest at the corner crossings
 (doc/crossings.md).
 
 The comparator's offset searches (cmp_offset, cmp_offset_drift and the
@@ -304,27 +330,34 @@ temperatures at a time beside its model runs, since a whole-circuit run
 takes about 1.5 GB and three sweeps of three runs each, beside the other
 benches, ran the machine out of memory once (an ngspice run was killed).
 
-The sign-off run of section 2, `signoff run signoff/tabard_therm.toml -j 5`
-on commit 4da6830 beside the corner crossings, the mismatch sweep and the
-step check, took 76.5 minutes: 66.9 minutes for its rows and 9.6 for its
-three planted faults; `signoff run signoff/sar_core.toml -j 1` beside it
-took 25.5 minutes, 18 of them in DRC.
+The CI run of commit e38b82a, `bash .ci/run` from a fresh clone in a
+temporary folder beside a copy of shared/, with an empty HOME, took
+43 minutes 4 seconds, passed its 123 tests and gave SIGNOFF PASS for both
+configurations; section 2 quotes its figures. Beside its last 20 minutes
+ran `make ripple` (four conversions at a time) and two short runs of the
+corner crossings. Of signoff/tabard_therm.toml's time its rows took
+40.0 minutes and its three planted faults 2.9 minutes; signoff/sar_core.toml
+took about 12 minutes beside it. That is over the 30 minutes aimed at, and
+the reason is the rows' simulation time: taken from the times of each run
+folder's files, the rows' runs added up to about 316 minutes of one ngspice
+thread each, run about eight at a time. The largest shares were the
+comparator's offset searches (cmp_offset, 13 runs, 65 minutes), the sweep
+(59), the model bench (23 runs, 40), the conversions at 8 and 12 MHz (38
+and 20), the ladder's settling (28), the comparator's drift (26) and the
+start-up (23); the three sweeps alone run 20 minutes from the start. The
+supply_ripple bench added 1.4 minutes over its three corners. The work
+tree's sign-off run of the same front end gave the same figures except
+those that read the code map, which was fitted again between the two.
 
-The CI run of commit 52824f4, `bash .ci/run` from a fresh clone in a
-temporary folder beside a copy of shared/, with an empty HOME and nothing
-else running, took 45 minutes 59 seconds, passed its 109 tests and gave
-SIGNOFF PASS for both configurations, with every figure of section 2 equal
-to the sign-off run's (the two values.csv files compare equal). Of
-signoff/tabard_therm.toml's time its rows took 41.3 minutes and its three
-planted faults 4.3 minutes; signoff/sar_core.toml took about 14 minutes beside
-it. That is over the 30 minutes aimed at. The CI run of commit bbb48d7 took
-27 minutes 39 seconds; since then cmp_offset also runs at ss_cold and
-ff_hot for cmp_offset_nominal and cmp_noise adds the front end's .noise,
-but the time of each bench in the CI run was not measured, so the share of
-each is not known.
-
-Outside CI, on commit 4da6830, the corner crossings took 101 minutes
-(`SIGNOFF=signoff python3 -m tabard.crossings corners --jobs 2`), the
-mismatch sweep 51 minutes (`... mismatch --jobs 3`) and the step check
-54 minutes, all side by side; `SIGNOFF=signoff python3 -m tabard.model
---sweep` (the model-sweep target's command) took 5.8 minutes beside them.
+Outside CI, on the front end of commit 4d4b549, `make signoff` on the
+working tree took 44 minutes 43 seconds, both configurations side by side,
+with the corner crossings and `make ripple` beside its second half; the
+corner crossings ran 48 of their 50 runs in 64 minutes at two at a time
+(`SIGNOFF=signoff python3 -m tabard.crossings corners --jobs 2`), beside
+the sign-off run, `make ripple` and `make code-map`, and were then stopped
+to leave the CI run the machine's memory (doc/crossings.md, section 2);
+`make code-map` took 24 minutes at four conversions at a time and
+`SIGNOFF=signoff python3 -m tabard.model --sweep` 2.0 minutes. `make ripple
+RIPPLE_JOBS=2` took 61 minutes on the former front end (doc/crossings.md,
+section 8). The mismatch sweep and the step check were last run on commit
+4da6830, before this front end.

@@ -17,8 +17,9 @@ are listed in the table below.
 | ss_hot | ss | 1.7 V | 125 C | high | high |
 | ff_cold | ff | 1.9 V | -40 C | low | low |
 
-The benches run at each crossing corner are stability, startup, front_end,
-cmp_offset, dac_settling, dnl, cmp_offset_drift, cmp_noise and conversion12,
+The benches run at each crossing corner are stability, startup,
+supply_ripple, front_end, cmp_offset, dac_settling, dnl, cmp_offset_drift,
+cmp_noise and conversion12,
 the last for the comparator's decision time at 12 MHz. Benches whose
 rows carry mismatch samples run once without mismatch (`--samples 0`), so
 their figures are printed and those rows are not judged.
@@ -38,45 +39,67 @@ prints no figure, and when a row is missed.
 
 ## 2 Results
 
-The crossings ran on commit 4da6830 as
+The crossings ran on the front end of commit 4d4b549, as
 `SIGNOFF=signoff python3 -m tabard.crossings corners --jobs 2` (the make
-target's command without its layout step, which had drawn the same GDS just
-before), beside the sign-off run of the README and the sweep with mismatch
-(101 minutes). Its report names commit 5236b61 with uncommitted changes:
-during the run HEAD moved on to that commit, which changes one comment of
-ip/comparator.spice, and the documents were being edited. In every run sar_core is the netlist extracted from its
-layout and the other blocks are their schematics. All 45 runs gave their
-figures. The rows of front_end, cmp_offset, dnl and cmp_offset_drift carry
-mismatch samples, so at the crossings they ran once without mismatch and
-were not judged; their figures are printed below against the limits of
-those rows. The local slope is the least end slope of the quadratic
-through the front_end bench's ideal codes at -40, 27 and 125 C, which the
-sweep's slope_local row reads from converted codes. The table below gives
-the main figure of each bench; build/crossings/crossings.md of that run
-holds every printed figure and the command of each line, of the form
+target's command without its layout step, which had drawn the same GDS
+just before), beside the sign-off run on the working tree and later the CI
+run of commit e38b82a, and was stopped after 48 of its 50 runs to keep the
+CI run clear of the machine's memory; its report names commit 4d4b549 with
+uncommitted changes, the documents being edited. The two runs left out,
+cmp_noise and conversion12 at ff_cold, ran after it as
+`SIGNOFF=signoff python3 -m tabard.crossings corners --corner ff_cold
+--bench cmp_noise,conversion12 --jobs 2` (10 minutes, beside the CI run).
+In the first run signoff shortened supply_ripple's summary line, which the
+report then read as no figure although its rows held; tabard/crossings.py
+now reads the shortened line, and supply_ripple ran again at all five
+corners as `... corners --bench supply_ripple --jobs 2` (1.3 minutes),
+which gave every figure and held every row. In every run sar_core is the
+netlist extracted from its layout and the other blocks are their
+schematics, and every judged row held. The rows of front_end, cmp_offset, dnl and
+cmp_offset_drift carry mismatch samples, so at the crossings they ran once
+without mismatch and were not judged; their figures are printed below
+against the limits of those rows. The local slope is the least end slope
+of the quadratic through the front_end bench's ideal codes at -40, 27 and
+125 C, which the sweep's slope_local row reads from converted codes. The
+table below gives the main figure of each bench; build/crossings/runs
+holds every run's log, and each line is reproduced by
 `signoff sim build/crossings/tabard_therm_crossings.toml BENCH --corner
 CORNER -j 1`.
 
 | Corner | Phase margin (deg) | Start-up (us) | Wake-up (us) | Op-amp drift (mV) | Local slope (LSB/C) | Offset (mV) | Offset change over common mode (mV) | Settling (LSB) | DNL (LSB) | Comparator drift (mV) | Comparator noise (mV rms) | Code noise (LSB rms) | Strobe after cmp_clk (ns) | Decision at 12 MHz (ns) | Code error at 12 MHz (LSB) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold_low_rc | 79.4 | 0.265 | 0.88 | 0.050 | 2.87 | 0.02 | 0.04 | 0.0097 | 0.049 | 0.00 | 0.45 | 0.497 | 20.1 | 23.76 | 0.097 |
-| ff_hot_high_rc | 77.2 | 0.273 | 1.51 | 0.036 | 2.86 | -0.06 | 0.04 | 0.2190 | 0.032 | 0.00 | 0.58 | 0.583 | 20.7 | 24.22 | 0.218 |
-| ff_hot_low_vdd | 74.2 | 0.251 | 0.72 | 0.033 | 2.89 | 0.02 | 0.04 | 0.0327 | 0.051 | 0.08 | 0.70 | 0.732 | 16.1 | 20.91 | 0.505 |
-| ss_hot | 78.2 | 0.318 | 1.71 | 0.048 | 2.84 | 0.02 | 0.00 | 0.1006 | 0.014 | 0.08 | 0.54 | 0.613 | 25.8 | 31.41 | 0.014 |
-| ff_cold | 78.0 | 0.217 | 0.77 | 0.034 | 2.89 | 0.02 | 0.00 | 0.0022 | 0.040 | 0.04 | 0.51 | 0.481 | 14.0 | 15.93 | 0.112 |
+| ss_cold_low_rc | 97.6 | 0.267 | 0.66 | 0.101 | 2.86 | 0.02 | 0.04 | 0.0097 | 0.049 | 0.00 | 0.45 | 0.521 | 20.3 | 24.78 | 0.230 |
+| ff_hot_high_rc | 107.9 | 0.272 | 0.83 | 0.068 | 2.86 | 0.06 | 0.04 | 0.2190 | 0.032 | 0.00 | 0.58 | 0.595 | 20.9 | 24.78 | 0.480 |
+| ff_hot_low_vdd | 97.9 | 0.251 | 0.58 | 0.095 | 2.89 | 0.02 | 0.04 | 0.0327 | 0.051 | 0.08 | 0.70 | 0.751 | 16.3 | 22.03 | 0.392 |
+| ss_hot | 105.0 | 0.318 | 0.95 | 0.080 | 2.83 | 0.02 | 0.00 | 0.1006 | 0.014 | 0.04 | 0.54 | 0.627 | 26.0 | 31.64 | 0.303 |
+| ff_cold | 101.4 | 0.218 | 0.55 | 0.073 | 2.89 | 0.02 | 0.00 | 0.0022 | 0.040 | 0.04 | 0.51 | 0.503 | 14.1 | 15.86 | 0.066 |
 
-The limits are 55 deg, 10 us, 0.15 mV, 2.75 LSB/C, 0.3 mV, 2.0 mV,
+The limits are 55 deg, 10 us, 1.5 us, 0.15 mV, 2.75 LSB/C, 0.3 mV, 2.0 mV,
 0.25 LSB, 0.9 LSB, 1.0 mV, 1.0 mV rms, 0.8 LSB rms, 33 ns and 1.5 LSB, in
-the order of the table; the wake-up is held against the 2 us that the
-whole-circuit benches wait, and the strobe has none. No block stopped
-working and every judged row held: phase_margin, startup, dac_settling,
-cmp_noise, code_noise, cmp_decision and function_12mhz. The two rows that
-the design of commit 1e636a3 missed here, cmp_decision at ss_hot (33.09 ns)
-and dac_settling at ff_hot_high_rc (0.2563 LSB), read 31.41 ns and
-0.219 LSB; section 6 gives their traces and Tabard-therm design failures,
-sections 43 and 44, their fixes. The longest wake-up, 1.71 us at ss_hot,
-stays under the 2 us before the first start, and the least local slope is
-2.84 LSB/C, also at ss_hot.
+the order of the table; the strobe has none. No block stopped working and
+every judged row held: phase_margin, startup, wake_up, dac_settling,
+cmp_noise, code_noise, cmp_decision, function_12mhz and the three ripple
+rows. The longest wake-up is 0.95 us at ss_hot, against 1.71 us on the
+former front end; the longest decision 31.64 ns, also at ss_hot (31.41 ns
+before); the highest code noise 0.751 LSB at ff_hot_low_vdd, whose LSB is
+1.66 mV (0.732 LSB before); and the least local slope 2.83 LSB/C at
+ss_hot.
+
+The supply_ripple bench at the crossings is given in the table below, its
+figures the worst of -40, 27 and 125 C as at the sign-off corners, beside
+the loop's crossover from the stability bench at each crossing's own
+temperature. The limits are 0.05 V/V, 0.45 V/V and 1.25. Every figure
+held; the peak over r reached 1.20 at ss_cold_low_rc, at -40 C where r is
+0.30, and the error at 100 kHz 0.041 V/V at ss_hot, whose process,
+supply and passives are those of the ss_cold corner at 125 C.
+
+| Corner | Crossover (MHz) | r at -40, 27 and 125 C | 100 kHz (V/V) | 1 MHz (V/V) | Peak over r | Network's part at 100 kHz (V/V) | Loop's part at 100 kHz (V/V) |
+|---|---|---|---|---|---|---|---|
+| ss_cold_low_rc | 3.70 | 0.30, 0.52, 0.82 | 0.0263 | 0.250 | 1.20 | 0.0042 | 0.0224 |
+| ff_hot_high_rc | 2.96 | 0.20, 0.42, 0.72 | 0.0333 | 0.294 | 0.90 | 0.0051 | 0.0283 |
+| ff_hot_low_vdd | 3.98 | 0.19, 0.42, 0.72 | 0.0228 | 0.216 | 0.95 | 0.0031 | 0.0198 |
+| ss_hot | 2.62 | 0.30, 0.52, 0.81 | 0.0409 | 0.358 | 0.94 | 0.0069 | 0.0342 |
+| ff_cold | 4.61 | 0.19, 0.42, 0.72 | 0.0204 | 0.196 | 0.93 | 0.0030 | 0.0175 |
 
 The noise bench's hold of the floating gates for its amplifying phase, a
 noiseless 1 GOhm from each gate to its own pre node in the bench's copy of
@@ -86,11 +109,11 @@ hold's corner lies two decades below the 1 MHz where the integral starts.
 
 | Corner | Preamplifier gain | Coupling | gm ratio | Gate from pre (mV) | Hold corner (kHz) | Front end at ain (mV rms) |
 |---|---|---|---|---|---|---|
-| ss_cold_low_rc | 8.68 | 0.613 | 0.99994 | 0.55 | 9.7 | 0.69 |
-| ff_hot_high_rc | 9.07 | 0.670 | 1.00000 | 0.20 | 9.2 | 0.91 |
-| ff_hot_low_vdd | 7.53 | 0.624 | 1.00010 | 0.21 | 9.6 | 1.00 |
-| ss_hot | 8.21 | 0.682 | 1.00010 | 0.13 | 8.3 | 0.86 |
-| ff_cold | 9.30 | 0.606 | 0.99993 | 0.60 | 10.6 | 0.73 |
+| ss_cold_low_rc | 8.70 | 0.616 | 0.99995 | 0.55 | 9.7 | 0.74 |
+| ff_hot_high_rc | 9.07 | 0.670 | 1.00003 | 0.20 | 9.2 | 0.94 |
+| ff_hot_low_vdd | 7.53 | 0.624 | 1.00009 | 0.21 | 9.6 | 1.04 |
+| ss_hot | 8.21 | 0.682 | 1.00007 | 0.13 | 8.3 | 0.89 |
+| ff_cold | 9.29 | 0.605 | 0.99992 | 0.60 | 10.6 | 0.78 |
 
 ## 3 Mismatch sweep
 
@@ -448,3 +471,89 @@ before the change gave 0.16, 0.28 and 0.08 mV on seeds 1 to 3 (the same
 command with `--samples 3` on a work tree of commit 63ce96c); with other
 device types in the StrongARM the same seed need not draw the same
 circuit, so the two designs are compared as spreads only.
+
+## 8 Supply ripple
+
+Whole conversions with 20 mV of sine ripple on vdda and vddd alike, at
+0.3, 1 and 2 MHz and at four phases of the ripple at the start edge, run
+by `make ripple` (tabard/ripple.py) at tt and 27 C and at ff_hot and
+125 C, 8 MHz, sar_core extracted and the other blocks their schematics.
+Each code is set beside the code without ripple, and the largest shift at
+each frequency beside the prediction: the supply_ripple bench's error per
+volt at that frequency and at the corner's temperature, times 20 mV, in
+LSB. A conversion without sample-and-hold ends between the extremes of the
+error at its decisions, so the prediction bounds the shift; four phases
+sample it, and need not reach it.
+
+Before the change, on the front end of commit 55a0c06 (a work tree of that
+commit with the bench, the tool and the make target added), `make ripple
+RIPPLE_JOBS=2` took 61 minutes beside other runs. The table below gives its
+codes.
+
+| Corner | Ripple | Code without ripple | Codes at 0, 90, 180 and 270 deg | Largest shift (LSB) | Prediction (LSB) |
+|---|---|---|---|---|---|
+| tt | 0.3 MHz | 381 | 383, 383, 380, 379 | 2 | 2.91 |
+| tt | 1 MHz | 381 | 384, 385, 382, 380 | 4 | 6.75 |
+| tt | 2 MHz | 381 | 379, 375, 380, 384 | 6 | 7.20 |
+| ff_hot | 0.3 MHz | 735 | 735, 738, 736, 733 | 3 | 3.00 |
+| ff_hot | 1 MHz | 735 | 736, 735, 734, 736 | 1 | 8.55 |
+| ff_hot | 2 MHz | 735 | 739, 742, 732, 729 | 7 | 11.18 |
+
+Every shift stayed within its prediction; at 2 MHz the codes spread over
+9 LSB at tt and 13 LSB at ff_hot.
+
+After the change, on commit e38b82a (its report names uncommitted
+changes, which were comments and documents), `make ripple RIPPLE_JOBS=2`
+took 54 minutes, the first 20 beside the CI run. The table below gives its
+codes.
+
+| Corner | Ripple | Code without ripple | Codes at 0, 90, 180 and 270 deg | Largest shift (LSB) | Prediction (LSB) |
+|---|---|---|---|---|---|
+| tt | 0.3 MHz | 380 | 381, 380, 380, 380 | 1 | 0.39 |
+| tt | 1 MHz | 380 | 379, 381, 380, 380 | 1 | 1.21 |
+| tt | 2 MHz | 380 | 379, 380, 380, 379 | 1 | 2.04 |
+| ff_hot | 0.3 MHz | 736 | 736, 736, 736, 735 | 1 | 0.66 |
+| ff_hot | 1 MHz | 736 | 737, 735, 735, 736 | 1 | 2.11 |
+| ff_hot | 2 MHz | 736 | 738, 736, 733, 735 | 3 | 3.80 |
+
+The codes now stay within one code of the code without ripple at tt and
+within three at ff_hot at 2 MHz, against six and seven before. Where the
+prediction is under one LSB a code may still move by one, when ain lies
+within the error of a code boundary, as at 0.3 MHz; elsewhere every shift
+stayed within its prediction.
+
+
+## 9 Op-amp drift with fresh seeds
+
+The row opamp_offset_drift read at most 0.097 mV (tt sample 6) in the run
+of the README's section 2, against 0.15 mV, and 0.115 mV at ss_cold
+sample 10 in the same run. Its ten fixed seeds are a sample of the spread,
+so 40 fresh samples ran outside CI at each of tt and ss_cold on commit
+4d4b549, as `signoff sim signoff/tabard_therm.toml front_end --corner tt
+--samples 40 --seed 2 -j 1` (5.4 minutes) and the same at ss_cold with
+`-j 2` (3.4 minutes). The figure is the larger of the two changes of
+sum_p - sum_n, from 27 to -40 C and from 27 to 125 C. The table below gives
+each change as its mean and standard deviation over the 40 samples, and
+the figure without mismatch (`--samples 0`).
+
+| Corner | Largest of 40 (mV) | Change to -40 C (mV) | Change to 125 C (mV) | Without mismatch (mV) |
+|---|---|---|---|---|
+| tt | 0.095 | -0.047, sd 0.014 | +0.061, sd 0.020 | 0.068 |
+| ss_cold | 0.127 | -0.058, sd 0.018 | +0.073, sd 0.027 | 0.080 |
+
+Most of the figure is systematic: without mismatch the change to 125 C is
+already 0.068 mV at tt. Part of it is the op-amp's finite gain, since
+sum_p - sum_n carries ain over the loop's gain and ain rises by 0.53 V from
+27 to 125 C at tt against 88.8 dB (about 0.02 mV); the rest is the
+op-amp's own offset moving with temperature. The second stage runs at a
+lower current density than the load mirror (40 uA in 64 by 2 um against
+25 uA in 80 by 5 um); with the second stage at 50 uA, on the working tree
+outside CI, the figure without mismatch at ss_cold fell from 0.080 to
+0.064 mV and the ten row samples from 0.115 to 0.099 mV, for 10 uA more,
+and that change was not taken. By hand, the spread comes from the load
+mirror's threshold mismatch, about 0.25 mV for 80 by 5 um, reaching the
+input scaled by gm3 / gm1 near 0.5 and moving by a tenth to a fifth of that
+over the range, and from the pair's current-factor mismatch times n kT / q,
+about 0.01 mV over 100 C: about 0.02 mV together, beside the 0.020 and
+0.027 mV simulated. With the mean and standard deviation at ss_cold the
+0.15 mV limit lies 2.9 standard deviations above the mean change to 125 C.

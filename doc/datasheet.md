@@ -10,7 +10,9 @@ res_generic_po, fed from the analog supply through a PMOS switch, gives a
 differential voltage that grows with temperature, since the two poly layers
 have different temperature coefficients. A difference amplifier of gain 12
 on a two-stage Miller op-amp moves it to the converter's range around half
-the supply. An R-2R ladder referenced to the same supply, an auto-zeroed
+the supply; its network is balanced and its loop wide, so that its output
+follows ripple on the supply to within 0.05 V/V at 100 kHz and 0.45 V/V at
+1 MHz (section 8). An R-2R ladder referenced to the same supply, an auto-zeroed
 StrongARM comparator and SAR logic convert it in 12 cycles of an 8 MHz
 clock. Every voltage in the signal path is a ratio of the supply, so the
 code depends on resistor ratios and temperature alone.
@@ -69,7 +71,8 @@ block benches (Tabard-therm corner crossings, section 2).
 
 The table below gives the worst figure of every row of the specification
 and of the project's own rows over the three corners, from
-`signoff run signoff/tabard_therm.toml` on commit 4da6830 (SIGNOFF PASS). Each figure is
+the CI run of commit e38b82a (`bash .ci/run`, whose
+`signoff run signoff/tabard_therm.toml` gave SIGNOFF PASS). Each figure is
 reproduced by `signoff sim signoff/tabard_therm.toml BENCH --corner CORNER`.
 The source column says what was simulated: "extracted core" is sar_core's
 netlist extracted from its layout with wiring capacitance, the front end
@@ -81,50 +84,54 @@ mismatch samples at tt.
 | Characteristic | Limit | Figure | Corner | Bench | Source |
 |---|---|---|---|---|---|
 | Conversion time at 8 MHz, start to done, extracted DAC and comparator | at most 1.5 us | 1.4382 us | ss_cold | conversion | extracted core, schematic front end |
-| Code against the amplifier output, whole circuit on transistors, typical corner | at most 1.5 LSB | 0.11509 LSB | tt | conversion | extracted core, schematic front end |
-| Code against the amplifier output, whole circuit on transistors, every corner | at most 1.5 LSB | 0.42771 LSB | ff_hot | conversion | extracted core, schematic front end |
-| Supply current while converting, 1.8 V, 27 C | at most 600 uA | 390.79 uA | tt | conversion | extracted core, schematic front end |
-| Error at -40, 27 and 125 C after one-point offset correction, whole circuit on transistors | at most 3 C | 1.1205 C | ss_cold | sweep | extracted core, schematic front end |
-| Least slope between -40, 27 and 125 C, whole circuit on transistors | at least 2.5 LSB/C | 3.051 LSB/C | ss_cold | sweep | extracted core, schematic front end |
-| Lowest code from -40 to 125 C | at least 16 LSB | 150 LSB | tt | sweep | extracted core, schematic front end |
+| Code against the amplifier output, whole circuit on transistors, typical corner | at most 1.5 LSB | 0.054445 LSB | tt | conversion | extracted core, schematic front end |
+| Code against the amplifier output, whole circuit on transistors, every corner | at most 1.5 LSB | 0.57349 LSB | ss_cold | conversion | extracted core, schematic front end |
+| Supply current while converting, 1.8 V, 27 C | at most 600 uA | 522.94 uA | tt | conversion | extracted core, schematic front end |
+| Error at -40, 27 and 125 C after one-point offset correction, whole circuit on transistors | at most 3 C | 1.1629 C | ss_cold | sweep | extracted core, schematic front end |
+| Least slope between -40, 27 and 125 C, whole circuit on transistors | at least 2.5 LSB/C | 3.0612 LSB/C | ss_cold | sweep | extracted core, schematic front end |
+| Lowest code from -40 to 125 C | at least 16 LSB | 148 LSB | tt | sweep | extracted core, schematic front end |
 | Highest code from -40 to 125 C | at most 1007 LSB | 834 LSB | ss_cold | sweep | extracted core, schematic front end |
 | Model code against the transistors at -40, 27 and 125 C | at most 2 LSB | 1 LSB | ss_cold | sweep | model against the transistors |
 | DNL at the carries into bits 6 to 9, extracted DAC, fixed-seed mismatch | at most 0.9 LSB | 0.4417 LSB | tt sample 14 of 20 | dnl | extracted core |
-| Difference amplifier loop phase margin, loaded by the comparator | at least 55 deg | 73.52 deg | ff_hot | stability | schematic, extracted core as load |
-| Bias current within 1% of final after a 10 us supply ramp | at most 10 us | 0.3319 us | ss_cold | startup | schematic |
+| Difference amplifier loop phase margin, loaded by the comparator | at least 55 deg | 99.164 deg | ff_hot | stability | schematic, extracted core as load |
+| Bias current within 1% of final after a 10 us supply ramp | at most 10 us | 0.33328 us | ss_cold | startup | schematic |
 | Self-checking bench of the SAR logic around the model | at most 0 | 0 | tt | logic | RTL with the model, Icarus |
 | Unknown outputs after reset, in Icarus | at most 0 | 0 | tt | logic | RTL with the model, Icarus |
 | Worst setup slack at the slow and fast corners, 5% derate | at least 0 ns | 0.4706 ns | tt | flow | routed logic, OpenSTA |
 | Worst hold slack at the slow and fast corners, 5% derate | at least 0 ns | 0.1192 ns | tt | flow | routed logic, OpenSTA |
 | Routing violations of the SAR logic | at most 0 | 0 | tt | flow | routed logic, OpenSTA |
-| Error at -40, 27 and 125 C before the offset correction, printed only (stretch) | printed only | 53.25 C | ss_cold | sweep | extracted core, schematic front end |
-| temperature_error_stretch (stretch) | at most 1.5 C | 1.1205 C | ss_cold | sweep | extracted core, schematic front end |
+| Error at -40, 27 and 125 C before the offset correction, printed only (stretch) | printed only | 53.194 C | ss_cold | sweep | extracted core, schematic front end |
+| temperature_error_stretch (stretch) | at most 1.5 C | 1.1629 C | ss_cold | sweep | extracted core, schematic front end |
 | conversion_time_12mhz (stretch) | at most 1 us | 0.95899 us | ss_cold | conversion12 | extracted core, schematic front end |
-| function_12mhz (stretch) | at most 1.5 LSB | 0.42678 LSB | ff_hot | conversion12 | extracted core, schematic front end |
+| function_12mhz (stretch) | at most 1.5 LSB | 0.57133 LSB | ss_cold | conversion12 | extracted core, schematic front end |
 | Least model code slope over the 5 C steps from -40 to 125 C, parameters from the corner's block runs | at least 2.5 LSB/C | 2.8 LSB/C | tt | model | model |
-| Model error over the 5 C steps after the one-point correction, parameters from each mismatch sample's block runs | at most 3 C | 0.67947 C | tt sample 18 of 20 | model | model |
+| Model error over the 5 C steps after the one-point correction, parameters from each mismatch sample's block runs | at most 3 C | 1.1629 C | tt sample 1 of 20 | model | model |
 | Ladder error at the comparator strobe after the steps 0 to 512, 512 to 256 and 512 to 768 at 8 MHz | at most 0.25 LSB | 0.0739 LSB | tt | dac_settling | extracted core |
 | Comparator offset change from 0.69 V over 0.3 to 1.35 V common mode, fixed-seed mismatch | at most 2 mV | 0.12 mV | tt sample 9 of 10 | cmp_offset | extracted core |
-| Supply less the highest coupled preamplifier gate from start to done, so no gate exceeds its rating | at least 0 mV | 220.9 mV | ss_cold | conversion | extracted core, schematic front end |
-| Least end slope of the quadratic through the codes at -40, 27 and 125 C, whole circuit on transistors | at least 2.75 LSB/C | 2.8243 LSB/C | ss_cold | sweep | extracted core, schematic front end |
+| Supply less the highest coupled preamplifier gate from start to done, so no gate exceeds its rating | at least 0 mV | 220.83 mV | ss_cold | conversion | extracted core, schematic front end |
+| Least end slope of the quadratic through the codes at -40, 27 and 125 C, whole circuit on transistors | at least 2.75 LSB/C | 2.8494 LSB/C | ss_cold | sweep | extracted core, schematic front end |
 | Comparator offset without mismatch at 0.69 V common mode, extracted core | at most 0.3 mV | 0.02 mV | tt | cmp_offset | extracted core |
-| cmp_clk rising to the decision held at cmp, worst of the ten decisions of a conversion at 12 MHz | at most 33 ns | 30.152 ns | ss_cold | conversion12 | extracted core, schematic front end |
-| Comparator offset change from 27 C to -40 and 125 C at the code converted at each temperature, fixed-seed mismatch | at most 1 mV | 0.64 mV | tt sample 3 of 10 | cmp_offset_drift | extracted core, schematic front end |
-| Comparator input-referred noise of one decision, estimate from .noise: charge frozen by the auto-zero and the preamplifier over its bandwidth | at most 1 mV | 0.70961 mV | ff_hot | cmp_noise | extracted core, schematic front end, .noise estimate |
-| Supply current with en low and the clock stopped, transient, whole channel | at most 1 uA | 0.48282 uA | tt | standby | extracted core, schematic front end |
-| Op-amp input-referred offset change from 27 C to -40 and 125 C, fixed-seed mismatch | at most 0.15 mV | 0.085642 mV | tt sample 4 of 10 | front_end | schematic, extracted core as load |
-| Input-referred code noise of one conversion, front end at ain and comparator, estimate from .noise | at most 0.8 LSB | 0.66958 LSB | ff_hot | cmp_noise | extracted core, schematic front end, .noise estimate |
+| cmp_clk rising to the decision held at cmp, worst of the ten decisions of a conversion at 12 MHz | at most 33 ns | 31.282 ns | ss_cold | conversion12 | extracted core, schematic front end |
+| Comparator offset change from 27 C to -40 and 125 C at the code converted at each temperature, fixed-seed mismatch | at most 1 mV | 0.52 mV | tt sample 4 of 10 | cmp_offset_drift | extracted core, schematic front end |
+| Comparator input-referred noise of one decision, estimate from .noise: charge frozen by the auto-zero and the preamplifier over its bandwidth | at most 1 mV | 0.70971 mV | ff_hot | cmp_noise | extracted core, schematic front end, .noise estimate |
+| Supply current with en low and the clock stopped, transient, whole channel | at most 1 uA | 0.52795 uA | tt | standby | extracted core, schematic front end |
+| Op-amp input-referred offset change from 27 C to -40 and 125 C, fixed-seed mismatch | at most 0.15 mV | 0.096816 mV | tt sample 6 of 10 | front_end | schematic, extracted core as load |
+| Input-referred code noise of one conversion, front end at ain and comparator, estimate from .noise | at most 0.8 LSB | 0.68534 LSB | ff_hot | cmp_noise | extracted core, schematic front end, .noise estimate |
+| \|ain - r vdda\| per volt of ripple on vdda at 100 kHz, r = ain / vdda at DC, worst of -40, 27 and 125 C, extracted core as load | at most 0.05 V/V | 0.040902 V/V | ss_cold | supply_ripple | schematic, extracted core as load |
+| \|ain - r vdda\| per volt of ripple on vdda at 1 MHz, worst of -40, 27 and 125 C, extracted core as load | at most 0.45 V/V | 0.35793 V/V | ss_cold | supply_ripple | schematic, extracted core as load |
+| Peak of \|ain - r vdda\| per volt from 100 kHz to 10 MHz over r, worst of -40, 27 and 125 C, extracted core as load | at most 1.25 | 0.93856 | ss_cold | supply_ripple | schematic, extracted core as load |
+| en rising to ain within 0.25 LSB of its final value, supply up, converter idle | at most 1.5 us | 0.98572 us | ss_cold | startup | schematic, extracted core as load |
 
 Every row holds, the stretch rows included: conversion at 12 MHz reads
-within 0.43 LSB at every corner. Figures printed beside the rows in the same
-run: the whole channel drew 326 uA at ss_cold and 896 uA at ff_hot while
-converting; the code error stayed within 0.51 LSB at every point of the
+within 0.57 LSB at every corner. Figures printed beside the rows in the same
+run: the whole channel drew 432 uA at ss_cold and 1,094 uA at ff_hot while
+converting; the code error stayed within 0.57 LSB at every point of the
 sweep; the comparator's offset without mismatch read 0.02 mV at every
 corner; and the model's codes equalled the transistors' at -40, 27 and
-125 C at every corner but one: at ss_cold and 27 C the amplifier's output
-lies 0.008 LSB below the boundary of codes 534 and 535, the transistors
-convert 535 and the model 534, and that one code moves the one-point
-correction there, which gives the 1.12 C at ss_cold.
+125 C at every corner but one: at ss_cold and -40 C the transistors
+convert 305 and the model 304. The error after the one-point correction is
+at most 1.16 C, at ss_cold and 125 C, through the code map fitted again to
+this front end (section 6).
 
 The ladder's DNL at the carries into bits 6 to 9 is shown below for the 20
 fixed-seed samples at tt, from its levels at DC on the extracted core.
@@ -158,12 +165,12 @@ The ladder settles while clk is high. The comparator clock is
 cmp_clk = not clk and evaluate, so the comparator evaluates while clk is
 low, from the falling edge after e1 to the one after e10, and resets when
 clk rises, after the logic has stored its decision. Its strobe waits a high_po and MIM delay
-(14.7 to 26.6 ns over the corners) for the auto-zeroed preamplifier and the
-ladder to settle, and the decision is held at cmp at most 30.2 ns after
+(14.9 to 26.8 ns over the corners) for the auto-zeroed preamplifier and the
+ladder to settle, and the decision is held at cmp at most 31.3 ns after
 cmp_clk rises (cmp_decision_ns, conversion12 bench at ss_cold, extracted
 core, schematic front end, sign-off run of section 4), inside the 41.7 ns
 half period of a 12 MHz clock. At the corner crossings the decision took at
-most 31.41 ns (ss_hot; conversion12 on the extracted core, outside CI,
+most 31.64 ns (ss_hot; conversion12 on the extracted core, outside CI,
 Tabard-therm corner crossings, section 2).
 
 ```
@@ -188,26 +195,27 @@ After en rises, the bias starts and the amplifier output settles before
 the first start may be sampled. The table below gives the wake-up
 measured by the startup bench (en stepped with the supply up; ain within
 0.25 LSB of its final value) and the bias settling, in the run of
-section 4. The first start must come at least 2 us after en rises,
-which leaves half a microsecond beyond the longest wake-up at the corners;
-every whole-circuit bench starts its clock 2 us after en. The op-amp's
-2.6 pF Miller capacitor, which holds the code noise under 0.8 LSB
-(section 7), sets these wake-ups.
+section 4; the row wake_up holds it to 1.5 us at every corner. The first
+start must come at least 2 us after en rises, which leaves a microsecond
+beyond the longest wake-up at the corners; every whole-circuit bench
+starts its clock 2 us after en. The loop's crossover, 2.3 to 4.6 MHz over
+the corners, sets these wake-ups.
 
 | Corner | Wake-up, ain within 0.25 LSB | Bias within 1% of final |
 |---|---|---|
-| tt | 1.15 us | 0.26 us |
-| ss_cold | 1.30 us | 0.33 us |
-| ff_hot | 0.81 us | 0.22 us |
+| tt | 0.73 us | 0.26 us |
+| ss_cold | 0.99 us | 0.33 us |
+| ff_hot | 0.53 us | 0.22 us |
 
-At the corner crossings the longest wake-up was 1.71 us, at ss_hot
-(Tabard-therm corner crossings, section 2, outside CI).
+At the corner crossings the longest wake-up was 0.95 us, at ss_hot
+(Tabard-therm corner crossings, section 2, outside CI), against 1.71 us on
+the former front end.
 
 ![start-up](startup.png)
 
 ## 6 Transfer and one-point correction
 
-The code rises by about 3.2 LSB/C from about 150 at -40 C to about 680 at
+The code rises by about 3.2 LSB/C from about 148 at -40 C to about 683 at
 125 C at tt. The corners move the whole transfer by up to 140 codes, since
 the res corner moves the two poly layers apart, while the slope changes
 little. The plot below shows the model's code at each corner over the range
@@ -219,23 +227,25 @@ there, and the whole circuit's codes from the sweep bench on transistors.
 A temperature is read from a code with the code map, T = a0 + a1 c + a2 c^2,
 fitted by least squares to whole-circuit codes at tt every 15 C from -40 to
 125 C and committed as tabard/code_map.json by `make code-map`, which
-simulates the schematic of every block, sar_core included. It was run at
-gain 12 on the working tree that became commit 661ce66; the comparator's
-later changes moved no code at tt (section 4). The coefficients below are
-the committed ones.
+simulates the schematic of every block, sar_core included. It was run on
+the front end of commit 4d4b549, in the working tree that became commit
+e38b82a (24 minutes, four conversions at a time beside other runs); the
+new front end had moved the codes at tt by up to two (148 for 150 at
+-40 C, 380 for 381 at 27 C). The coefficients below are the committed
+ones.
 
 | Coefficient | Value |
 |---|---|
-| a0 | -79.764 C |
-| a1 | 0.255778 C per LSB |
-| a2 | 6.4261e-5 C per LSB squared |
-| code at 27 C, typical | 381 |
+| a0 | -78.742 C |
+| a1 | 0.253017 C per LSB |
+| a2 | 6.6019e-5 C per LSB squared |
+| code at 27 C, typical | 380 |
 
 The one-point correction removes each part's offset. The part converts once
 at a known 27 C, giving code27, and every later code is corrected before
 the map:
 
-    c = code - code27 + 381
+    c = code - code27 + 380
     T = a0 + a1 c + a2 c^2
 
 Without the correction the res corner alone moves the reading by tens of
@@ -254,51 +264,111 @@ bandwidth sets it. The comparator's is the charge that the auto-zero
 freezes on the coupling capacitors and the preamplifier's output noise over
 its bandwidth, referred to the input. The two add in quadrature to the code
 noise of one conversion, in LSB of the corner's supply and in degrees
-through the local slope of the sweep at that corner (2.86, 2.82 and
-2.87 LSB/C).
+through the local slope of the sweep at that corner (2.87, 2.85 and
+2.90 LSB/C).
 
 | Corner | Front end at ain | Comparator | Code noise | In temperature |
 |---|---|---|---|---|
-| tt, 1.8 V | 0.79 mV rms | 0.52 mV rms | 0.54 LSB rms | 0.19 C rms |
-| ss_cold, 1.7 V | 0.61 mV rms | 0.40 mV rms | 0.44 LSB rms | 0.16 C rms |
-| ff_hot, 1.9 V | 1.02 mV rms | 0.71 mV rms | 0.67 LSB rms | 0.23 C rms |
+| tt, 1.8 V | 0.83 mV rms | 0.52 mV rms | 0.56 LSB rms | 0.19 C rms |
+| ss_cold, 1.7 V | 0.66 mV rms | 0.40 mV rms | 0.46 LSB rms | 0.16 C rms |
+| ff_hot, 1.9 V | 1.06 mV rms | 0.71 mV rms | 0.69 LSB rms | 0.24 C rms |
 
-The gain network's resistors give the largest share of the front end's
-noise, then the op-amp (mostly its NMOS load mirror) and the bridge; the
-op-amp's Miller capacitor narrows the loop enough to hold the code noise
-under 0.8 LSB at every corner (Tabard-therm design failures, section 38).
+The op-amp (mostly its NMOS load mirror) and the gain network's resistors
+give nearly equal shares of the front end's noise, then the bridge. The
+loop is wider than before for the supply's sake (section 8); the network
+at a third of its former impedance and the lead capacitor across R2, which
+rolls the noise gain off above about 7 MHz, hold the code noise under
+0.8 LSB at every corner (Tabard-therm design failures, sections 38
+and 48).
 The conversions come 1.5 us apart, far
 apart beside the loop's time constant, so their noise is nearly
 independent, and averaging N codes divides it by about the square root of
-N, as the table below gives; flicker noise, 0.18 mV of the front end's
+N, as the table below gives; flicker noise, 0.15 mV of the front end's
 figure at tt on the schematic, does not average away. The one-point correction subtracts a second
 conversion, which adds its noise once more, about 1.4 times the single
 figure unless code27 is itself averaged.
 
 | Corner | One conversion | Mean of 4 | Mean of 16 |
 |---|---|---|---|
-| tt | 0.19 C rms | 0.09 C rms | 0.05 C rms |
+| tt | 0.19 C rms | 0.10 C rms | 0.05 C rms |
 | ss_cold | 0.16 C rms | 0.08 C rms | 0.04 C rms |
-| ff_hot | 0.23 C rms | 0.12 C rms | 0.06 C rms |
+| ff_hot | 0.24 C rms | 0.12 C rms | 0.06 C rms |
 
 No code histogram was simulated.
 
-## 8 Supply current
+## 8 Supply
+
+### 8.1 Ripple on the supply
+
+The ladder is referenced to vdda and follows it at once; the amplifier's
+output ain follows it through the front end. Ripple on vdda therefore
+moves the code by the error ain - r vdda seen at the decisions, where r is
+ain over vdda at DC. The supply_ripple bench gives that error per volt of
+ripple on vdda, with the extracted core as ain's load, at -40, 27 and
+125 C at each corner (run of section 4). The table below gives it at
+125 C, where r is largest (0.67, 0.81 and 0.72 at tt, ss_cold and ff_hot)
+and where the alarm of a power stage works, in LSB and in C per mV of
+ripple, and the ripple that keeps the error within 0.5 C. The temperature
+is read through the code map's slope at each corner's code.
+
+| Ripple frequency | tt, LSB per mV | tt, C per mV | tt, ripple for 0.5 C | ss_cold, LSB per mV | ss_cold, C per mV | ss_cold, ripple for 0.5 C | ff_hot, LSB per mV | ff_hot, C per mV | ff_hot, ripple for 0.5 C |
+|---|---|---|---|---|---|---|---|---|---|
+| 100 kHz | 0.014 | 0.0048 | 104 mV | 0.025 | 0.0089 | 56 mV | 0.011 | 0.0038 | 130 mV |
+| 300 kHz | 0.042 | 0.014 | 35 mV | 0.073 | 0.027 | 19 mV | 0.033 | 0.012 | 43 mV |
+| 1 MHz | 0.13 | 0.045 | 11 mV | 0.22 | 0.078 | 6.4 mV | 0.11 | 0.037 | 13 mV |
+| 2 MHz | 0.22 | 0.075 | 6.7 mV | 0.33 | 0.12 | 4.2 mV | 0.19 | 0.067 | 7.5 mV |
+| 5 MHz | 0.31 | 0.11 | 4.7 mV | 0.42 | 0.15 | 3.3 mV | 0.31 | 0.11 | 4.6 mV |
+| 10 MHz | 0.35 | 0.12 | 4.2 mV | 0.46 | 0.17 | 3.0 mV | 0.36 | 0.13 | 4.0 mV |
+
+![supply ripple](supply_ripple.png)
+
+At DC the code is ratiometric: from vdd to vdd + 10 mV it moved by at most
+0.0027 LSB per mV (ss_cold, -40 C; ripple_dc figures of the same runs).
+Below about 100 kHz the loop holds ain to the supply within 0.04 V/V. Above
+the loop's crossover, 2.3 to 4.6 MHz over the corners (stability bench),
+ain no longer follows, and the error tends to r times the ripple (0.92 to
+0.93 of it at 10 MHz and 125 C); it never exceeded r times the ripple at
+any of the nine points (ripple_peak, at most 0.94). The converter has no
+sample-and-hold, so a conversion ends between the extremes of the error
+seen at its ten decisions, and the peak error bounds a conversion's.
+Ripple on vss acts as ripple of the other sign on vdda.
+
+Ripple that is not locked to the conversions meets each conversion at
+another phase, so its error averages towards zero over several codes, as
+noise does (section 7). Ripple locked to them, a regulator at 1 or 2 MHz
+on the clock of 1 MHz of conversions at 12 MHz, or 2 MHz against 667 kHz
+at 8 MHz, meets every bit at the same phase and gives a fixed,
+code-dependent error: near a carry a code sticks over the error and skips
+twice it. Neither averaging nor the one-point correction removes it, since
+a production trim at 27 C sees no application ripple. Ripple within about
+a sixteenth of the conversion rate of one of its harmonics beats too
+slowly for a mean of 16 codes to remove. Whole conversions with 20 mV of
+ripple on both supplies at 0.3, 1 and 2 MHz, at four phases each, stayed
+within one code of the code without ripple at tt and 27 C and within three
+at ff_hot and 125 C (`make ripple`, outside CI, Tabard-therm corner
+crossings, section 8).
+
+### 8.2 Current and energy
 
 The whole channel's supply current over a conversion, from the
-conversion bench, and in standby with en low and the clock stopped, from
-the standby bench, both in the run of section 4 with the extracted core,
-are given below. The specification bounds the first at
-tt, 1.8 V and 27 C, and the second at tt.
+conversion and conversion12 benches, and in standby with en low and the
+clock stopped, from the standby bench, in the run of section 4 with the
+extracted core, are given below with the energy of one conversion (current
+times supply times the conversion time). The specification bounds the
+current at 8 MHz at tt, 1.8 V and 27 C, and the standby current at tt.
 
 | Condition | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Converting, 8 MHz | 391 uA | 326 uA | 896 uA |
-| Standby, en low | 0.48 uA | not run | not run |
+| Converting, 8 MHz | 523 uA | 432 uA | 1,094 uA |
+| Energy of a conversion, 8 MHz (1.44 us) | 1.35 nJ | 1.06 nJ | 2.99 nJ |
+| Converting, 12 MHz | 540 uA | 447 uA | 1,123 uA |
+| Energy of a conversion, 12 MHz (0.96 us) | 0.93 nJ | 0.73 nJ | 2.05 nJ |
+| Standby, en low | 0.53 uA | not run | not run |
 
-The bridge takes about 90 uA at tt, the op-amp and gain network about
-90 uA, the bias about 25 uA and the comparator's preamplifier 20 uA; the
-ladder draws its current from the codes under trial.
+The bridge takes about 180 uA at tt, the op-amp about 100 uA and the gain
+network's mid-scale tap 11 uA, the bias about 25 uA and the comparator's
+preamplifier 20 uA; the ladder draws its current from the codes under
+trial.
 
 ## 9 Area
 
@@ -313,12 +383,12 @@ against its drawn box.
 | Block | Area | Source |
 |---|---|---|
 | sar_core (ladder and comparator) | 114,916 um^2 | drawn, signoff |
-| bridge | 42,500 um^2 | estimate |
-| gain_network | 28,500 um^2 | estimate |
-| opamp | 6,300 um^2 | estimate |
+| bridge | 21,800 um^2 | estimate |
+| gain_network | 6,800 um^2 | estimate |
+| opamp | 6,100 um^2 | estimate |
 | bias | 550 um^2 | estimate |
 | sar_logic | 8,100 um^2 | flow's die |
-| Channel | about 201,000 um^2 | sum, before the top-level wiring |
+| Channel | about 158,000 um^2 | sum, before the top-level wiring |
 
 ![sar_core](sar_core_layout.png)
 
@@ -327,26 +397,31 @@ against its drawn box.
 The IP has the limits and open items below.
 
 - Conversion at 12 MHz holds at every corner, with the decision at cmp at
-  most 30.2 ns after cmp_clk rises (ss_cold) against the 41.7 ns half
+  most 31.3 ns after cmp_clk rises (ss_cold) against the 41.7 ns half
   period. At the five corner crossings, outside CI, the decision took at
-  most 31.41 ns (ss_hot) and the ladder's error at the strobe at most
+  most 31.64 ns (ss_hot) and the ladder's error at the strobe at most
   0.219 LSB (ff_hot_high_rc), against 33 ns and 0.25 LSB (Tabard-therm
   corner crossings, section 2).
-- The error after the one-point correction was within 1.12 C on
-  transistors at the three corners (-40, 27 and 125 C) and within 0.78 C
+- The error after the one-point correction was within 1.16 C on
+  transistors at the three corners (-40, 27 and 125 C) and within 1.16 C
   on the model every 5 C, against the 1.5 C stretch row; without the
-  correction it reaches 53 C at ss_cold. The 1.12 C is one code at
-  ss_cold and 27 C, where the amplifier's output lies 0.008 LSB from a
-  code boundary (section 4).
+  correction it reaches 53 C at ss_cold.
+- Ripple on vdda moves the code by the error of section 8.1: at 125 C,
+  20 mV at 1 MHz gives up to 4.3 LSB (1.6 C) at ss_cold. Ripple locked to the
+  conversions gives a fixed, code-dependent error that neither averaging
+  nor the one-point correction removes; spacing the conversions by a
+  varying gap is left to the control logic.
 - Only sar_core is drawn. The bridge, amplifier and bias are simulated as
   schematics with estimated wire loads, and their area is an estimate.
 - Noise is an estimate from .noise (section 7); no code histogram was
   simulated.
 - The comparator's offset and the op-amp's drift were run with 10 fixed-seed
   mismatch samples, the DNL with 20 and the model's whole loop with 20, at
-  tt alone. The whole circuit with mismatch ran for four seeds at tt,
-  outside CI: within 0.60 C after the correction (Tabard-therm corner
-  crossings, section 3).
-- The code map was fitted to the schematic of every block at gain 12; the
-  drawn core gives the same codes at tt (150, 381 and 683 at -40, 27 and
-  125 C).
+  tt alone; the op-amp's drift also with 40 fresh samples at tt and at
+  ss_cold, outside CI (at most 0.127 mV, Tabard-therm corner crossings,
+  section 9). The whole circuit with mismatch ran for four seeds at tt,
+  outside CI, on the design before the present front end: within 0.60 C
+  after the correction (Tabard-therm corner crossings, section 3); it was
+  not run again.
+- The code map was fitted to the schematic of every block; the drawn core
+  gives the same codes at tt (148, 380 and 683 at -40, 27 and 125 C).

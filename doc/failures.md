@@ -450,6 +450,16 @@ its fix, newest last.
   0.164 fF into gate2, 0.598 against 0.656 fF from clk_b, and 1.92 against
   1.55 fF from each pre node to its own gate. With about 140 fF on a gate,
   0.1 fF of difference on a 1.8 V edge is about 1 mV.
+- Fix: the comparator is drawn again as a mirrored core: the preamplifier,
+  its auto-zero and input switches and the StrongARM lie mirrored about
+  XMH1 and XMH2 between supply shields, every net that enters the core is
+  drawn across it mirrored, and o1 and o2 run between shield tracks. Every
+  switching net then couples into gate1 and gate2 alike within 0.001 fF,
+  and the offset read -0.02, -0.10 and -0.14 mV at tt, ss_cold and ff_hot
+  (cmp_offset bench, extracted core, `--samples 0`). A first mirrored
+  layout read +7.7 mV: the strobe track ran beside o1 alone. After the
+  changes of sections 40 and 41 the CI run of commit 1e636a3 read 0.02 mV
+  at every corner (cmp_offset_nominal).
 
 ## 38 Code noise over 0.8 LSB at ff_hot
 
@@ -480,16 +490,6 @@ its fix, newest last.
   measurement aid only. The gate then sits within 0.26 to 0.63 mV of pre
   with gm within 0.01% at tt, ss_cold and ff_hot, and the hold's corner
   stays near 10 to 13 kHz (schematic core).
-- Fix: the comparator is drawn again as a mirrored core: the preamplifier,
-  its auto-zero and input switches and the StrongARM lie mirrored about
-  XMH1 and XMH2 between supply shields, every net that enters the core is
-  drawn across it mirrored, and o1 and o2 run between shield tracks. Every
-  switching net then couples into gate1 and gate2 alike within 0.001 fF,
-  and the offset read -0.02, -0.10 and -0.14 mV at tt, ss_cold and ff_hot
-  (cmp_offset bench, extracted core, `--samples 0`). A first mirrored
-  layout read +7.7 mV: the strobe track ran beside o1 alone. After the
-  changes of sections 40 and 41 the CI run of commit 1e636a3 read 0.02 mV
-  at every corner (cmp_offset_nominal).
 
 ## 40 Decisions lost on the mirrored core at 12 MHz
 
@@ -582,3 +582,77 @@ its fix, newest last.
   (commit 4da6830), the crossing gave 0.219 LSB with the strobe at
   20.7 ns, and the sign-off corners at most 0.074 LSB. This was the first
   attempt at this row's crossing.
+
+## 45 Front end behind its supply in the power stage's band
+
+- Symptom: with the supply_ripple bench on the design of commit 55a0c06
+  (tt, extracted core as load), |ain - r vdda| per volt on vdda read
+  0.089 at 100 kHz and 0.59 at 1 MHz at 27 C, 0.123 and 0.88 at 125 C, and
+  its peak over r reached 2.81 at -40 C, where r is 0.15. Whole
+  conversions with 20 mV on both supplies moved the code by up to 6 LSB at
+  tt and 7 LSB at ff_hot (`make ripple` before the change, Tabard-therm
+  corner crossings, section 8).
+- Cause: two parts. The loop, crossing over at 0.51 to 1.03 MHz, lets
+  through r f / fc. The network's own part, 0.041 V/V at 100 kHz at every
+  temperature, came from the mid-scale divider: its 1.44 MOhm halves and
+  their 0.62 pF of string capacitance delayed the mid-scale term, and the
+  noise gain of 13 multiplied the lag at sum_p.
+- Fix: the mid-scale term now comes from a stiff tap of two 80 kOhm
+  strings through a twin of R2, so that the + side and the - side are the
+  same strings; the network's part fell to 0.0007 V/V at 100 kHz at tt
+  with the op-amp unchanged. The whole network went to half its impedance
+  (bridge arms of 10 kOhm), and then R1 to 15 kOhm and R2 to 240 kOhm for
+  the code noise (section 48).
+
+## 46 Error above the crossover over r at -40 C
+
+- Symptom: with the tail doubled and the Miller capacitor halved, the
+  crossover rose to 1.8, 2.5 and 3.2 MHz at ss_cold, tt and ff_hot and the
+  errors at 100 kHz and 1 MHz were met, but the peak over r read 1.78 at
+  tt and -40 C, against 1.25 (supply_ripple bench, working tree).
+- Cause: the op-amp's input capacitance, about 0.5 pF on each input
+  against the 28 kOhm of R1 and R2 in parallel, put a pole near 10 MHz
+  into the feedback factor, 13 deg of lag at 2.5 MHz. The loop's phase
+  fell quickly above the crossover, and 1 / |1 + T| peaked near 6 MHz. The
+  op-amp's own coupling from vdda added about 0.06 V/V there, which counts
+  most where r is smallest.
+- Fix: a MIM lead capacitor across R2, and its copy across the twin so
+  that both sides stay in ratio. The phase margin rose from 67 to 90 deg at
+  tt and the peak over r fell to 1.04 at ss_cold.
+
+## 47 Op-amp drift with twice the current in its load
+
+- Symptom: opamp_offset_drift read 0.159, 0.166 and 0.180 mV at tt,
+  ss_cold and ff_hot (front_end bench, sample 1 of 10), against 0.15 mV.
+- Cause: the 40 by 5 um load mirror carried twice its former current, and
+  its threshold mismatch reaches the input through gm3 / gm1, which moves
+  with temperature.
+- Fix: the mirror at 80 by 5 um: 0.083 mV at tt and 0.082 mV at ff_hot.
+
+## 48 Code noise of 0.75 LSB at ff_hot with the wider loop
+
+- Symptom: with the loop at 3.4 MHz at ff_hot the code noise read 0.746 LSB
+  (cmp_noise bench, working tree). At the crossing ff_hot_low_vdd, whose
+  LSB is 1.66 mV, that is about 0.83 LSB.
+- Cause: the front end's noise grows with the loop's band, and R1, 25 kOhm
+  at the half impedance, still gave the largest share.
+- Fix: R1 to 15 kOhm and R2 to 240 kOhm, the bridge unchanged, which cuts
+  the network's noise by a third at no current; a smaller input pair,
+  120 by 1 um, whose lower capacitance lets a lead capacitor of 7 um a side
+  roll the noise gain off above about 7 MHz; and a 50 uA tail. Lead
+  capacitors of 4, 6 and 8 um a side had traded the code noise at ff_hot
+  (0.80, 0.75 and 0.69 LSB) against the error at 100 kHz and 125 C at
+  ss_cold (0.043, 0.046 and 0.052 V/V), since the gain term lags with them.
+  The design gives 0.685 LSB at ff_hot and 0.041 V/V at ss_cold.
+
+## 49 Whole conversions with ripple killed
+
+- Symptom: the first `make ripple` printed no code for four of its 26
+  conversions.
+- Cause: six conversions of about 1.5 GB each ran beside the design runs,
+  and the kernel stopped ngspice for memory.
+- Fix: `make ripple` runs two conversions at a time at each corner by
+  default (RIPPLE_JOBS), and it was run again whole. A second attempt was
+  stopped by hand when it crowded the sign-off run's memory; the third
+  gave every code. Whole-circuit runs outside CI now wait for the sign-off
+  run's conversions to finish.
