@@ -74,6 +74,7 @@ let worst_1m = 0
 let worst_peak = 0
 let worst_net = 0
 let worst_loop = 0
+let measured = 0
 
 foreach label cold room hot
   let t = const.temps[const.index]
@@ -113,6 +114,12 @@ foreach label cold room hot
   let ratio_mag = error_mag / const.ratio_dc
   let net_mag = mag(net_part)
   let loop_mag = mag(loop_part)
+  * a failed measure keeps its value, so each starts below any figure
+  let e100k = -1
+  let e1m = -1
+  let n100k = -1
+  let l100k = -1
+  let peak = -1
   meas ac e100k find error_mag at=1e5
   meas ac e1m   find error_mag at=1e6
   meas ac n100k find net_mag at=1e5
@@ -125,7 +132,10 @@ foreach label cold room hot
   echo "ripple_peak_ratio_{$label} = $&peak"
   wrdata ripple_{$label}.txt error_mag net_mag loop_mag
 
-  * worst of the three temperatures
+  * worst of the temperatures whose five figures were all measured
+  if (e100k ge 0) and (e1m ge 0) and (n100k ge 0) and (l100k ge 0) and (peak ge 0)
+    let const.measured = const.measured + 1
+  end
   if e100k > const.worst_100k
     let const.worst_100k = e100k
     let const.worst_net = n100k
@@ -140,11 +150,16 @@ foreach label cold room hot
   let const.index = const.index + 1
 end
 
-echo "ripple_100k_vv = $&const.worst_100k"
-echo "ripple_1m_vv = $&const.worst_1m"
-echo "ripple_peak_ratio = $&const.worst_peak"
-echo "ripple_net_100k_vv = $&const.worst_net"
-echo "ripple_loop_100k_vv = $&const.worst_loop"
+* no worst figure unless all three temperatures gave theirs
+if const.measured = 3
+  echo "ripple_100k_vv = $&const.worst_100k"
+  echo "ripple_1m_vv = $&const.worst_1m"
+  echo "ripple_peak_ratio = $&const.worst_peak"
+  echo "ripple_net_100k_vv = $&const.worst_net"
+  echo "ripple_loop_100k_vv = $&const.worst_loop"
+else
+  echo "supply_ripple: only $&const.measured of three temperatures measured"
+end
 .endc
 
 .end

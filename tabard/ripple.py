@@ -19,7 +19,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from tabard import sweep
+from tabard import crossings, sweep
 
 ROOT = Path(__file__).resolve().parent.parent
 SIGNOFF = os.environ.get("SIGNOFF", "signoff")
@@ -205,17 +205,6 @@ def interpolate(points, freq):
     raise RippleError(f"{freq:g} Hz lies outside the supply bench's sweep")
 
 
-def commit():
-    try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
-                              capture_output=True, text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
-                               cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "an unknown commit"
-    return f"commit {head}" + (" with uncommitted changes" if dirty else "")
-
-
 def corner_lines(corner, label, codes, points, vdd):
     lsb_mv = 1e3 * vdd / 1024
     still = codes["code_still"]
@@ -237,7 +226,7 @@ def run_all(jobs):
     lines = [
         "# Whole conversions with supply ripple",
         "",
-        f"From {commit()}, by `make ripple`: 20 mV of sine on vdda and vddd, four phases",
+        f"From {crossings.commit()}, by `make ripple`: 20 mV of sine on vdda and vddd, four phases",
         "at the start edge, 8 MHz, sar_core extracted and the other blocks from their",
         f"schematics; configuration {CONFIGURATION}. The prediction is the supply_ripple",
         "bench's error per volt at that frequency and temperature times 20 mV, in LSB.",
