@@ -98,7 +98,7 @@ out).
 | cmp_decision (own row) | at most 33 ns | 31.282 ns | ss_cold | conversion12 | whole circuit, extracted core |
 | cmp_offset_drift (own row) | at most 1 mV | 0.52 mV | tt sample 4 (of 10) | cmp_offset_drift | extracted core, front end schematic |
 | cmp_noise (own row) | at most 1 mV | 0.70971 mV | ff_hot | cmp_noise | extracted core and schematic front end (.noise estimate) |
-| standby_current (own row) | at most 1 uA | 0.52795 uA | tt | standby | whole circuit, extracted core |
+| standby_current (own row, typical corner) | at most 1 uA | 0.52795 uA | tt | standby | whole circuit, extracted core |
 | opamp_offset_drift (own row) | at most 0.15 mV | 0.096816 mV | tt sample 6 (of 10) | front_end | schematic, extracted core as load |
 | code_noise (own row) | at most 0.8 LSB | 0.68534 LSB | ff_hot | cmp_noise | extracted core and schematic front end (.noise estimate) |
 | ripple_100k (own row) | at most 0.05 V/V | 0.040902 V/V | ss_cold | supply_ripple | schematic front end, extracted core as load |

@@ -114,7 +114,7 @@ mismatch samples at tt.
 | cmp_clk rising to the decision held at cmp, worst of the ten decisions of a conversion at 12 MHz | at most 33 ns | 31.282 ns | ss_cold | conversion12 | extracted core, schematic front end |
 | Comparator offset change from 27 C to -40 and 125 C at the code converted at each temperature, fixed-seed mismatch | at most 1 mV | 0.52 mV | tt sample 4 of 10 | cmp_offset_drift | extracted core, schematic front end |
 | Comparator input-referred noise of one decision, estimate from .noise: charge frozen by the auto-zero and the preamplifier over its bandwidth | at most 1 mV | 0.70971 mV | ff_hot | cmp_noise | extracted core, schematic front end, .noise estimate |
-| Supply current with en low and the clock stopped, transient, whole channel | at most 1 uA | 0.52795 uA | tt | standby | extracted core, schematic front end |
+| Supply current with en low and the clock stopped, transient, whole channel, typical corner | at most 1 uA | 0.52795 uA | tt | standby | extracted core, schematic front end |
 | Op-amp input-referred offset change from 27 C to -40 and 125 C, fixed-seed mismatch | at most 0.15 mV | 0.096816 mV | tt sample 6 of 10 | front_end | schematic, extracted core as load |
 | Input-referred code noise of one conversion, front end at ain and comparator, estimate from .noise | at most 0.8 LSB | 0.68534 LSB | ff_hot | cmp_noise | extracted core, schematic front end, .noise estimate |
 | \|ain - r vdda\| per volt of ripple on vdda at 100 kHz, r = ain / vdda at DC, worst of -40, 27 and 125 C, extracted core as load | at most 0.05 V/V | 0.040902 V/V | ss_cold | supply_ripple | schematic, extracted core as load |
@@ -355,7 +355,8 @@ conversion and conversion12 benches, and in standby with en low and the
 clock stopped, from the standby bench, in the run of section 4 with the
 extracted core, are given below with the energy of one conversion (current
 times supply times the conversion time). The specification bounds the
-current at 8 MHz at tt, 1.8 V and 27 C, and the standby current at tt.
+current at 8 MHz at tt, 1.8 V and 27 C, and the project's own standby row
+bounds the standby current at tt.
 
 | Condition | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -363,7 +364,7 @@ current at 8 MHz at tt, 1.8 V and 27 C, and the standby current at tt.
 | Energy of a conversion, 8 MHz (1.44 us) | 1.35 nJ | 1.06 nJ | 2.99 nJ |
 | Converting, 12 MHz | 540 uA | 447 uA | 1,123 uA |
 | Energy of a conversion, 12 MHz (0.96 us) | 0.93 nJ | 0.73 nJ | 2.05 nJ |
-| Standby, en low | 0.53 uA | not run | not run |
+| Standby, en low | 0.53 uA | not run | not run, and far above 1 uA, because the ladder's leg switches, held off at code 0, leak when fast and hot |
 
 The bridge takes about 180 uA at tt, the op-amp about 100 uA and the gain
 network's mid-scale tap 11 uA, the bias about 25 uA and the comparator's
